@@ -1,0 +1,47 @@
+# sram64x4 build
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+LEAF_CELLS := $(patsubst %,xschem/sram_%.sch,inv nand2 nand3 nor2 dff clock_gen predecoder row_driver replica_column)
+GENERATED := spice/sram_array.spice benches/checkerboard.spice benches/alternate.spice $(LEAF_CELLS)
+
+.PHONY: all netlists generated test readwrite clean
+
+all: netlists readwrite
+
+netlists: $(NETLISTS) $(GENERATED)
+
+generated: $(GENERATED)
+
+# netlist one leaf cell
+# xschem needs a writable home with a .xschem folder, so it gets one under build/.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/home/.xschem
+	@echo "netlist $*"
+	@HOME=$(CURDIR)/build/home xschem -n -s -q -x --no_x --rcfile $(XSCHEMRC) \
+	  --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" \
+	  -o $(CURDIR)/build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 \
+	  || { cat build/xschem/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no subcircuit $*"; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "error: $@ names a symbol that xschem could not find"; rm -f $@; exit 1; }
+
+# write the leaf schematics
+# The grouped target (&:) runs the script once for all nine files and needs GNU make 4.3 or newer.
+$(LEAF_CELLS) &: scripts/leaf_cells.tcl
+	tclsh $< xschem
+
+spice/sram_array.spice: scripts/sram_array.tcl
+	tclsh $< > $@.tmp && mv $@.tmp $@
+
+benches/checkerboard.spice benches/alternate.spice: scripts/stimulus.tcl benches/pattern.txt
+	tclsh scripts/stimulus.tcl benches/pattern.txt benches
+
+readwrite: netlists
+	signoff sim signoff/sram64x4.toml readwrite --corner tt
+
+test: netlists
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,73 @@
+* sram64x4 standby current after a known write
+
+.include ../spice/sram64x4.spice
+
+* supply
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* write 5 at address 0 and 10 at address 63, read address 0, then disable
+* with the clock stopped high and later low
+* The clock is parked high from 100 ns to 10.1 us and low from there to 20.1 us.
+* Each level is held 10 us, so a node that floats would drift to its leakage balance.
+Vclk_in clk_in 0 PWL(0 0 19.9n 0 20.1n {vdd} 29.9n {vdd} 30.1n 0 39.9n 0 40.1n {vdd} 49.9n {vdd} 50.1n 0
++ 59.9n 0 60.1n {vdd} 69.9n {vdd} 70.1n 0 79.9n 0 80.1n {vdd} 89.9n {vdd} 90.1n 0
++ 99.9n 0 100.1n {vdd} 10.0999u {vdd} 10.1001u 0)
+Vcen_in cen_in 0 PWL(0 0 69.9n 0 70.1n {vdd})
+Vwen_in wen_in 0 PWL(0 0 49.9n 0 50.1n {vdd})
+Vaddr_in addr_in 0 PWL(0 0 29.9n 0 30.1n {vdd} 49.9n {vdd} 50.1n 0)
+Vdin_in din_in 0 PWL(0 {vdd} 29.9n {vdd} 30.1n 0)
+Vdinb_in dinb_in 0 PWL(0 0 29.9n 0 30.1n {vdd})
+
+* pins through the source impedance
+Rclk clk_in clk 1k
+Rcen cen_in cen 1k
+Rwen wen_in wen 1k
+Raddr0 addr_in addr0 1k
+Raddr1 addr_in addr1 1k
+Raddr2 addr_in addr2 1k
+Raddr3 addr_in addr3 1k
+Raddr4 addr_in addr4 1k
+Raddr5 addr_in addr5 1k
+Rdin0 din_in din0 1k
+Rdin1 dinb_in din1 1k
+Rdin2 din_in din2 1k
+Rdin3 dinb_in din3 1k
+
+Xsram clk cen wen addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
++ dout0 dout1 dout2 dout3 vdd vss sram64x4
+
+* output loads
+Cdout0 dout0 vss 10f
+Cdout1 dout1 vss 10f
+Cdout2 dout2 vss 10f
+Cdout3 dout3 vss 10f
+
+.control
+set num_threads=1
+option klu
+save i(Vdd) v(dout0) v(dout1) v(dout2) v(dout3)
+
+* run both parked levels
+* The step cap of 20 ns lets the quiet windows take long steps.
+tran 1n 20.1u 0 20n
+
+* average over the last microsecond of each level
+meas tran current_high AVG i(Vdd) FROM=9.1u TO=10.1u
+meas tran current_low AVG i(Vdd) FROM=19.1u TO=20.1u
+let idd_high_ua = -current_high * 1e6
+let idd_low_ua = -current_low * 1e6
+let idd_ua = (idd_high_ua + idd_low_ua + abs(idd_high_ua - idd_low_ua)) / 2
+print idd_high_ua idd_low_ua idd_ua
+
+* data out must hold through standby
+meas tran dout0_at_read FIND v(dout0) AT=99n
+meas tran dout0_at_end FIND v(dout0) AT=20.1u
+let dout_drift_mv = abs(dout0_at_end - dout0_at_read) * 1000
+print dout_drift_mv
+
+* report the CPU time for CI
+rusage time
+.endc
+
+.end

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn.
+Each case below was worked by hand through the plan, and the plan was fixed
+before design started. The last column names the test or run that covers the
+case, or the part still to be built that will.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - A model that sums decode, word line to split and sense to output, but leaves out the clock and register path, reads 2.5 ns against 3.0 ns on transistors at ss_cold (17% error).
+     - The model's read is the sum of clk to ``wle``, ``wle`` to ``sae`` through the replica column, and ``sae`` to ``dout`` into 10 fF. The split at ``sae`` is the model's validity condition.
+     - ``model`` bench at the five corners and a model unit test (model not built yet, listed in ``signoff/pending``).
+   * - R2
+     - serious
+     - If the inverse pass is read in ascending order, the last read of the first pass and the first of the inverse pass both give ``1010``, so ``dout`` has no edge and the access measure fails.
+     - The inverse pass is written and read in descending row order. Access is measured only on bits that change, and data is strobed 1 ns before the next edge.
+     - ``readwrite`` (``tcl/readwrite.tcl`` counts every output edge that never came, and prints no ``access_ns`` if one is missing). Tests ``access-1`` to ``words-2``.
+   * - R3
+     - serious
+     - With one word a row and data set by row parity, a column select that ignores ``addr[1]`` or a predecoder that ignores ``addr[4]`` passes, because the word is written and read through the same wrong cell.
+     - Rows 2k and 2k+1 share a column position (``benches/pattern.txt``), so dropping ``addr[2]`` makes two words of different data collide on one cell. Aliases of the other address bits cannot be caught by a row-parity checkerboard and are left to ``march_cosim``, which uses two rows by four positions.
+     - A model-level alias test (model not built yet, listed).
+   * - R4
+     - serious
+     - Transparent-low input latches open at the falling edge, while the word line is still falling, so a short word-line pulse can copy one row into the next.
+     - Rising-edge flip-flops clocked from the first clock stage. ``wle`` rises after the decode has settled and gates the row NANDs, the column selects and ``wre``.
+     - ``readwrite`` prints ``wl_leak_max_mv``, the highest unselected word line in any cycle, at every corner.
+   * - R5
+     - serious
+     - A ``sae`` delay made by an inverter chain from ``wle`` slows less from tt to ss_cold than the word-line path, so a 160 mV split at tt becomes about 60 mV at ss_cold.
+     - ``sae`` is timed by a replica column on a dummy word line at the far end of the row.
+     - ``readwrite.split_mv`` at the five corners.
+   * - R6
+     - serious
+     - A slip planted in the bit-cell schematic stops reaching any simulation once the cell is drawn, kind ``models`` has no DRC or LVS, and a fault cannot name a goal.
+     - Circuit faults go into periphery blocks that stay schematic. The layout fault goes into the configuration of the drawn array. The model fault is a replica slip caught by the model's agreement row.
+     - ``signoff run`` reports each ``[[fault]]`` caught. The periphery fault is planted now. The model, layout and logic faults come with their parts (listed).
+   * - R7
+     - serious
+     - A March element run in the wrong address order passes on a memory that is fault-free or has only stuck-at faults.
+     - The self-test bench's own memory injects coupling faults with the victim above and below the aggressor, and compares the operation trace with a reference.
+     - ``bist_bench`` (not built yet, listed).
+   * - R8
+     - serious
+     - CI came to about 335 core-minutes, past the 120-minute limit on 2 cores.
+     - One butterfly bench prints both margins, one whole-macro transient of at most 7 minutes, the model's transistor read at most four cycles, the offset search at most 8 steps.
+     - ``.ci/run`` prints the CPU time of each bench and the wall time of each configuration.
+   * - R9
+     - serious
+     - A 40-sample estimate of mean minus 6.4 sigma spreads by about 0.74 sigma, so a design on a 200 mV mean and 15 mV sigma reads 104 mV as a point estimate but 70 mV at its lower 95% bound.
+     - Budgets at the lower 95% bound: read mean at least 250 mV with sigma at most 15 mV, write mean at least 500 mV with sigma at most 30 mV. Cell devices sized from 40-sample runs.
+     - A 300-sample make target at sf_hot and ff_hot (not built yet, listed).
+   * - R10
+     - serious
+     - A cell or latch never written rests at its symmetric point in a transient and draws 20 to 40 uA at ff_hot.
+     - Every cell, flip-flop and latch starts from an ``.ic``, and standby current is taken after a known write.
+     - ``standby`` at ff_hot.
+   * - R11
+     - minor
+     - A reset test that holds the macro model sees ``dout`` unknown after reset, since the macro has no reset.
+     - The reset test covers the controller and the muxes alone.
+     - ``bist_reset`` (not built yet, listed).
+   * - R12
+     - minor
+     - One set of column selects cannot drive both the PMOS read mux and the NMOS write mux.
+     - Both polarities are generated (``csel`` and ``cselb``).
+     - ``readwrite``.
+   * - R13
+     - minor
+     - The droop floor left out the macro's own peak current through 10 ohms.
+     - The pin is fed through 10 ohms in the droop bench, so the macro's own current adds to the 180 mV droop.
+     - ``droop`` at every corner.
+   * - R14
+     - minor
+     - About 150 um of standard-Vt PMOS is off in the periphery, which exceeds 0.5 uA if it leaks more than six times the kit cells' high-Vt PMOS.
+     - Off currents of both device types were measured at ff_hot before sizing.
+     - ``standby`` at ff_hot.
+   * - R15
+     - serious
+     - The read margin of a 6T cell is lowest at sf and 85 C, so a cold sf corner would miss the worst case.
+     - The sf corner is hot (1.62 V, 85 C) and the fs corner cold (1.62 V, -40 C).
+     - The butterfly rows at the five corners.
+
+Second review
+-------------
+
+A second reading of the plan found two more cases. Neither was simulated when it
+was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - Rows that need the extracted cell and array could pass on schematics, and an extracted array without the replica column would let ``sae`` fire early.
+     - The benches must take the extracted cell and array once they are drawn, and the replica column keeps its wire load until it is drawn with the array.
+     - The drawn array and its configuration (not built yet, listed in ``signoff/pending``).
+   * - S2
+     - serious
+     - With the chip disabled and the clock stopped high, precharge is off and the bitlines and sense nodes float, drift to mid-rail within microseconds at ff_hot, and draw crowbar current in the output latch.
+     - ``pch_b`` is held low in every disabled cycle at either clock level, and the sense inputs have their own precharge on ``pch_b``.
+     - ``standby`` parks the clock high and then low for 10 us each and prints the larger current.

@@ -1,0 +1,108 @@
+# sram64x4 test pattern
+
+namespace eval pattern {
+    variable period_ns 20.0
+    variable first_edge_ns 20.0
+    variable edge_ns 0.2
+}
+
+# read the word list
+proc pattern::read_words {path} {
+    if {![file readable $path]} {
+        error "pattern: cannot read word list '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set words {}
+    set line_number 0
+    foreach line [split $text "\n"] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![string is digit -strict $line] || $line > 63} {
+            error "pattern: $path line $line_number: '$line' is not an address from 0 to 63"
+        }
+        lappend words [scan $line %d]
+    }
+    check_words $words $path
+    return $words
+}
+
+# check one word a row in row order, each position four times
+proc pattern::check_words {words path} {
+    if {[llength $words] != 16} {
+        error "pattern: $path holds [llength $words] words, not 16"
+    }
+    set expected_row 0
+    foreach word $words {
+        set row [expr {$word >> 2}]
+        set position [expr {$word & 3}]
+        if {$row != $expected_row} {
+            error "pattern: $path has a word in row $row where row $expected_row is due"
+        }
+        incr expected_row
+        incr uses($position)
+    }
+    foreach position {0 1 2 3} {
+        if {![info exists uses($position)] || $uses($position) != 4} {
+            error "pattern: $path does not use column position $position exactly four times"
+        }
+    }
+}
+
+# checkerboard data of a row
+proc pattern::row_data {row} {
+    if {$row % 2 == 0} {
+        return 5
+    }
+    return 10
+}
+
+# list the 64 operations
+# Each operation is {cycle kind address data}, kind w or r. The inverse pass
+# runs in descending row order, so every read after the first moves every bit.
+proc pattern::checkerboard {words} {
+    set by_row $words
+    set operations {}
+    set cycle 0
+    foreach word $by_row {
+        lappend operations [list $cycle w $word [row_data [expr {$word >> 2}]]]
+        incr cycle
+    }
+    foreach word $by_row {
+        lappend operations [list $cycle r $word [row_data [expr {$word >> 2}]]]
+        incr cycle
+    }
+    foreach word [lreverse $by_row] {
+        lappend operations [list $cycle w $word [expr {15 ^ [row_data [expr {$word >> 2}]]}]]
+        incr cycle
+    }
+    foreach word [lreverse $by_row] {
+        lappend operations [list $cycle r $word [expr {15 ^ [row_data [expr {$word >> 2}]]}]]
+        incr cycle
+    }
+    return $operations
+}
+
+# alternate writes and reads
+# Used for supply current: each word is written and then read at once.
+proc pattern::alternate {words count} {
+    set operations {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        set word [lindex $words [expr {($cycle / 2) % [llength $words]}]]
+        set data [expr {($cycle / 2) % 2 ? 10 : 5}]
+        lappend operations [list $cycle [expr {$cycle % 2 ? "r" : "w"}] $word $data]
+    }
+    return $operations
+}
+
+# rising clock edge of a cycle, in ns
+proc pattern::edge_ns {cycle} {
+    variable period_ns
+    variable first_edge_ns
+    return [expr {$first_edge_ns + $cycle * $period_ns}]
+}

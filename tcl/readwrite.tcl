@@ -1,0 +1,127 @@
+# Read and write measures of the whole macro
+
+source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] pattern.tcl]
+
+namespace eval readwrite {
+    # vectors of the bench, as wrdata names them
+    variable clock v(clk)
+    variable sense v(xsram.sae)
+}
+
+proc readwrite::dout {bit} { return "v(dout$bit)" }
+proc readwrite::sbl {bit} { return "v(xsram.xcolumns.sbl$bit)" }
+proc readwrite::sblb {bit} { return "v(xsram.xcolumns.sblb$bit)" }
+proc readwrite::wordline {row} { return "v(xsram.wl$row)" }
+
+# measure a run of operations
+# Operations are {cycle kind address data}. The result is a dict of figures
+# and a list of messages about every read that went wrong.
+proc readwrite::analyze {table operations vdd {start_data 0}} {
+    variable clock
+    variable sense
+    set half [expr {$vdd / 2.0}]
+    set period [expr {$pattern::period_ns * 1e-9}]
+
+    set messages {}
+    set access_times {}
+    set access_failures 0
+    set splits {}
+    set sense_failures 0
+    set leak_max -Inf
+    set previous_data $start_data
+    array set reads_good {}
+
+    foreach operation $operations {
+        lassign $operation cycle kind address data
+        set edge [expr {[pattern::edge_ns $cycle] * 1e-9}]
+        set next_edge [expr {$edge + $period}]
+        set row [expr {$address >> 2}]
+
+        # unselected word lines through the cycle
+        for {set other 0} {$other < 16} {incr other} {
+            if {$other == $row} {
+                continue
+            }
+            set highest [waveform::maximum $table [wordline $other] $edge $next_edge]
+            if {$highest > $leak_max} {
+                set leak_max $highest
+            }
+        }
+
+        if {$kind ne "r"} {
+            continue
+        }
+
+        # data strobed 1 ns before the next edge
+        set strobe [expr {$next_edge - 1e-9}]
+        set got 0
+        for {set bit 0} {$bit < 4} {incr bit} {
+            if {[waveform::value_at $table [dout $bit] $strobe] > $half} {
+                set got [expr {$got | (1 << $bit)}]
+            }
+        }
+        set good [expr {$got == $data}]
+        if {!$good} {
+            lappend messages [format "cycle %d: read of address %d gave %x, expected %x" \
+                $cycle $address $got $data]
+        }
+        if {![info exists reads_good($address)]} {
+            set reads_good($address) 1
+        }
+        set reads_good($address) [expr {$reads_good($address) && $good}]
+
+        # access on every bit that changes
+        set clock_time [waveform::crossing $table $clock $half rise \
+            [expr {$edge - 1e-9}] [expr {$edge + 1e-9}]]
+        if {$clock_time eq ""} {
+            error "readwrite: no rising clock near [format %.1f [expr {$edge * 1e9}]] ns"
+        }
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set now [expr {($data >> $bit) & 1}]
+            set before [expr {($previous_data >> $bit) & 1}]
+            if {$now == $before} {
+                continue
+            }
+            set direction [expr {$now ? "rise" : "fall"}]
+            set arrival [waveform::crossing $table [dout $bit] $half $direction $clock_time $next_edge]
+            if {$arrival eq ""} {
+                incr access_failures
+                lappend messages [format "cycle %d: dout%d never moved" $cycle $bit]
+            } else {
+                lappend access_times [expr {($arrival - $clock_time) * 1e9}]
+            }
+        }
+        set previous_data $data
+
+        # split at sense enable, signed so that a wrong sign reads negative
+        set sense_time [waveform::crossing $table $sense $half rise $edge $next_edge]
+        if {$sense_time eq ""} {
+            incr sense_failures
+            lappend messages [format "cycle %d: sense enable never rose" $cycle]
+            continue
+        }
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set difference [expr {[waveform::value_at $table [sbl $bit] $sense_time] \
+                - [waveform::value_at $table [sblb $bit] $sense_time]}]
+            if {!(($data >> $bit) & 1)} {
+                set difference [expr {-$difference}]
+            }
+            lappend splits [expr {$difference * 1000.0}]
+        }
+    }
+
+    set words_ok 0
+    foreach address [array names reads_good] {
+        incr words_ok $reads_good($address)
+    }
+    set result [dict create words_ok $words_ok wl_leak_max_mv [expr {$leak_max * 1000.0}] \
+        access_failures $access_failures sense_failures $sense_failures messages $messages]
+    if {[llength $access_times] > 0 && $access_failures == 0} {
+        dict set result access_ns [tcl::mathfunc::max {*}$access_times]
+    }
+    if {[llength $splits] > 0 && $sense_failures == 0} {
+        dict set result split_mv [tcl::mathfunc::min {*}$splits]
+    }
+    return $result
+}

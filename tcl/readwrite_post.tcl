@@ -1,0 +1,47 @@
+# Figures of the readwrite and droop benches
+
+source [file join [file dirname [info script]] readwrite.tcl]
+
+proc fail {message} {
+    puts stderr "readwrite_post: $message"
+    exit 1
+}
+
+# find the run and its supply
+foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+if {![string is double -strict $vdd] || $vdd <= 0} {
+    fail "SIGNOFF_VDD '$vdd' is not a supply voltage"
+}
+
+# load the run
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {[catch {
+    set words [pattern::read_words [file join $root benches pattern.txt]]
+    puts "readwrite_post: loading [file join $env(SIGNOFF_DIR) readwrite.dat]"
+    set table [waveform::load [file join $env(SIGNOFF_DIR) readwrite.dat]]
+    set result [readwrite::analyze $table [pattern::checkerboard $words] $vdd]
+} message]} {
+    fail $message
+}
+
+# print the figures
+foreach line [dict get $result messages] {
+    puts "readwrite_post: $line"
+}
+puts "words_ok = [dict get $result words_ok]"
+puts [format "wl_leak_max_mv = %.1f" [dict get $result wl_leak_max_mv]]
+if {[dict exists $result split_mv]} {
+    puts [format "split_mv = %.1f" [dict get $result split_mv]]
+} else {
+    puts "readwrite_post: no split_mv, sense enable missed [dict get $result sense_failures] reads"
+}
+if {[dict exists $result access_ns]} {
+    puts [format "access_ns = %.3f" [dict get $result access_ns]]
+} else {
+    puts "readwrite_post: no access_ns, [dict get $result access_failures] output edges never came"
+}

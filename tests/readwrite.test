@@ -1,0 +1,166 @@
+# Tests of the read and write measures
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl readwrite.tcl]
+
+# evaluate a piecewise-linear waveform at each time, times in ns
+proc pwl_column {times points} {
+    set column {}
+    foreach time $times {
+        set value [lindex $points 1]
+        foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+            if {$t1 eq ""} {
+                break
+            }
+            if {$time >= $t0 && $time <= $t1} {
+                set value [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+                break
+            }
+            if {$time > $t1} {
+                set value $v1
+            }
+        }
+        lappend column $value
+    }
+    return $column
+}
+
+# build a run of one write and two reads
+# Cycle 1 reads address 0 (data 5), cycle 2 reads address 4 (data 10).
+# Edges sit at 20, 40 and 60 ns. Arguments give the access of each read, the
+# split of each read, and the height of a bump on word line 5 in cycle 1.
+proc synthetic_run {access1 access2 split1 split2 bump {dout_override {}}} {
+    set vdd 1.8
+    set times {}
+    for {set step 0} {$step <= 1600} {incr step} {
+        lappend times [expr {$step * 0.05}]
+    }
+    set clock [pwl_column $times {0 0 19.9 0 20.1 1.8 29.9 1.8 30.1 0 39.9 0 40.1 1.8 49.9 1.8 50.1 0 59.9 0 60.1 1.8 69.9 1.8 70.1 0 80 0}]
+    set sense [pwl_column $times {0 0 41.4 0 41.6 1.8 49.9 1.8 50.1 0 61.4 0 61.6 1.8 69.9 1.8 70.1 0 80 0}]
+    set names [list time v(clk) v(xsram.sae)]
+    set columns [list $times $clock $sense]
+    set data1 5
+    set data2 10
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level1 [expr {(($data1 >> $bit) & 1) * 1.8}]
+        set level2 [expr {(($data2 >> $bit) & 1) * 1.8}]
+        set rise1 [expr {40 + $access1}]
+        set rise2 [expr {60 + $access2}]
+        set points [list 0 0 [expr {$rise1 - 0.1}] 0 [expr {$rise1 + 0.1}] $level1 \
+            [expr {$rise2 - 0.1}] $level1 [expr {$rise2 + 0.1}] $level2 80 $level2]
+        if {[dict exists $dout_override $bit]} {
+            set points [dict get $dout_override $bit]
+        }
+        lappend names v(dout$bit)
+        lappend columns [pwl_column $times $points]
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set sign1 [expr {(($data1 >> $bit) & 1) ? 1 : -1}]
+        set sign2 [expr {(($data2 >> $bit) & 1) ? 1 : -1}]
+        set sbl [pwl_column $times [list 0 1.8 80 1.8]]
+        set sblb_high1 [expr {1.8 - $sign1 * $split1}]
+        set sblb_high2 [expr {1.8 - $sign2 * $split2}]
+        set sblb [pwl_column $times [list 0 1.8 41 1.8 41.5 $sblb_high1 49 $sblb_high1 50 1.8 61 1.8 61.5 $sblb_high2 69 $sblb_high2 70 1.8 80 1.8]]
+        lappend names v(xsram.xcolumns.sbl$bit) v(xsram.xcolumns.sblb$bit)
+        lappend columns $sbl $sblb
+    }
+    for {set row 0} {$row < 16} {incr row} {
+        switch $row {
+            0 { set points {0 0 21 0 21.2 1.8 30 1.8 30.2 0 41 0 41.2 1.8 50 1.8 50.2 0 80 0} }
+            1 { set points {0 0 61 0 61.2 1.8 70 1.8 70.2 0 80 0} }
+            5 { set points [list 0 0 44 0 45 $bump 46 0 80 0] }
+            default { set points {0 0 80 0} }
+        }
+        lappend names v(xsram.wl$row)
+        lappend columns [pwl_column $times $points]
+    }
+    set times_s {}
+    foreach time $times {
+        lappend times_s [expr {$time * 1e-9}]
+    }
+    lset columns 0 $times_s
+    return [waveform::from_columns $names $columns]
+}
+
+set operations {{0 w 0 5} {1 r 0 5} {2 r 4 10}}
+
+test access-1 {access is the slowest of the changing bits, clock to data} -body {
+    set result [readwrite::analyze [synthetic_run 2.0 3.0 0.12 0.08 0.0] $operations 1.8]
+    format %.2f [dict get $result access_ns]
+} -result 3.00
+
+test access-2 {the slower read is picked in either order} -body {
+    set result [readwrite::analyze [synthetic_run 3.0 2.0 0.12 0.08 0.0] $operations 1.8]
+    format %.2f [dict get $result access_ns]
+} -result 3.00
+
+test split-1 {split is the least signed difference at sense enable} -body {
+    set result [readwrite::analyze [synthetic_run 2.0 3.0 0.12 0.08 0.0] $operations 1.8]
+    format %.0f [dict get $result split_mv]
+} -result 80
+
+test split-2 {the smaller split is picked in either order} -body {
+    set result [readwrite::analyze [synthetic_run 2.0 3.0 0.08 0.12 0.0] $operations 1.8]
+    format %.0f [dict get $result split_mv]
+} -result 80
+
+test split-3 {a split of the wrong sign reads negative} -body {
+    set result [readwrite::analyze [synthetic_run 2.0 3.0 -0.05 0.08 0.0] $operations 1.8]
+    format %.0f [dict get $result split_mv]
+} -result -50
+
+test words-1 {both reads good give two words} -body {
+    dict get [readwrite::analyze [synthetic_run 2.0 3.0 0.12 0.08 0.0] $operations 1.8] words_ok
+} -result 2
+
+test words-2 {a stuck output bit spoils the read that needs it to move} -body {
+    set stuck [dict create 1 {0 0 80 0}]
+    set result [readwrite::analyze [synthetic_run 2.0 3.0 0.12 0.08 0.0 $stuck] $operations 1.8]
+    list [dict get $result words_ok] [dict get $result access_failures] [dict exists $result access_ns]
+} -result {1 1 0}
+
+test leak-1 {an unselected word line bump is the leak figure} -body {
+    set result [readwrite::analyze [synthetic_run 2.0 3.0 0.12 0.08 0.25] $operations 1.8]
+    format %.0f [dict get $result wl_leak_max_mv]
+} -result 250
+
+test leak-2 {the selected word line is not a leak} -body {
+    set result [readwrite::analyze [synthetic_run 2.0 3.0 0.12 0.08 0.0] $operations 1.8]
+    format %.0f [dict get $result wl_leak_max_mv]
+} -result 0
+
+test load-1 {a missing table fails} -body {
+    waveform::load [file join $root tests cases no_such_file.dat]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test load-2 {a garbled table fails} -body {
+    waveform::load [file join $root tests cases readwrite_garbled.dat]
+} -returnCodes error -match glob -result {*is not a number*}
+
+test load-3 {a short row fails} -body {
+    waveform::load [file join $root tests cases readwrite_short_row.dat]
+} -returnCodes error -match glob -result {*fields*}
+
+test load-4 {a missing vector fails} -body {
+    set table [waveform::load [file join $root tests cases readwrite_two_columns.dat]]
+    readwrite::analyze $table $operations 1.8
+} -returnCodes error -match glob -result {*no vector*}
+
+test pattern-1 {the word list gives one word a row with its checkerboard data} -body {
+    set words [pattern::read_words [file join $root benches pattern.txt]]
+    set operations [pattern::checkerboard $words]
+    list [llength $operations] [lindex $operations 0] [lindex $operations 17] [lindex $operations 32] [lindex $operations 63]
+} -result {64 {0 w 0 5} {17 r 4 10} {32 w 63 5} {63 r 0 10}}
+
+test pattern-2 {a word list with a repeated row fails} -body {
+    pattern::read_words [file join $root tests cases pattern_repeated_row.txt]
+} -returnCodes error -match glob -result {*row*}
+
+test pattern-3 {a word list with a bad address fails} -body {
+    pattern::read_words [file join $root tests cases pattern_bad_address.txt]
+} -returnCodes error -match glob -result {*not an address*}
+
+cleanupTests
