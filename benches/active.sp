@@ -45,7 +45,7 @@ let idd_ua = -current * 1e6
 print idd_ua
 
 * report the CPU time for CI
-rusage time
+rusage time totalcputime
 .endc
 
 .end

@@ -1,7 +1,5 @@
 * sram_bitcell butterfly curves
 
-.param vdd=1.62
-
 * place the cell under test
 xcell bl blb wl q qb vdd 0 sram_bitcell
 
@@ -48,6 +46,9 @@ alter rforceqb = 1e12
 alter rforceq = 1e-3
 dc vsweepq 0 1 0.002
 wrdata butterfly_write_q.dat v(q) v(qb)
+
+* report the CPU time for CI
+rusage time totalcputime
 .endc
 
 .end

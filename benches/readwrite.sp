@@ -55,7 +55,7 @@ wrdata readwrite.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xsram.sae)
 + v(xsram.wl8) v(xsram.wl9) v(xsram.wl10) v(xsram.wl11) v(xsram.wl12) v(xsram.wl13) v(xsram.wl14) v(xsram.wl15)
 
 * report the CPU time for CI
-rusage time
+rusage time totalcputime
 .endc
 
 .end

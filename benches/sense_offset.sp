@@ -77,6 +77,9 @@ if failed = 0
     echo "error: offset outside +-64 mV, the search never bracketed it"
   end
 end
+
+* report the CPU time for CI
+rusage time totalcputime
 .endc
 
 .end

@@ -67,7 +67,7 @@ let dout_drift_mv = abs(dout0_at_end - dout0_at_read) * 1000
 print dout_drift_mv
 
 * report the CPU time for CI
-rusage time
+rusage time totalcputime
 .endc
 
 .end

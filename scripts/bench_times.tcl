@@ -23,8 +23,10 @@ proc run_logs {folder} {
     return $found
 }
 
-# sum the analysis time by configuration and bench
-# The bench is the folder above the run's own folder.
+# sum the times by configuration and bench
+# The bench is the folder above the run's own folder. ngspice prints its
+# analysis time in CPU seconds and its whole run, parsing included, as
+# elapsed seconds. Each run has one thread, so the two differ by the parse.
 set missing 0
 foreach log [run_logs $top] {
     set parts [file split [file dirname [file dirname $log]]]
@@ -35,8 +37,14 @@ foreach log [run_logs $top] {
     set text [read $channel]
     close $channel
     incr runs($key)
-    if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
-        set total($key) [expr {[info exists total($key)] ? $total($key) + $seconds : $seconds}]
+    if {![info exists analysis($key)]} {
+        set analysis($key) 0.0
+        set elapsed($key) 0.0
+    }
+    if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]
+            && [regexp {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $text -> whole]} {
+        set analysis($key) [expr {$analysis($key) + $seconds}]
+        set elapsed($key) [expr {$elapsed($key) + $whole}]
     } else {
         incr untimed($key)
     }
@@ -47,13 +55,18 @@ if {![array exists runs]} {
     puts "bench_times: no run logs under $top"
     exit 1
 }
-puts [format "%-28s %-16s %6s %10s %s" configuration bench runs cpu_s note]
+puts [format "%-28s %-16s %6s %12s %12s %s" configuration bench runs analysis_s elapsed_s note]
 foreach key [lsort [array names runs]] {
     lassign $key config bench
-    set seconds [expr {[info exists total($key)] ? $total($key) : 0.0}]
     set note ""
     if {[info exists untimed($key)]} {
         set note "$untimed($key) runs printed no time"
+        set missing 1
     }
-    puts [format "%-28s %-16s %6d %10.1f %s" $config $bench $runs($key) $seconds $note]
+    puts [format "%-28s %-16s %6d %12.1f %12.1f %s" $config $bench $runs($key) \
+        $analysis($key) $elapsed($key) $note]
+}
+if {$missing} {
+    puts "bench_times: some runs printed no time"
+    exit 1
 }

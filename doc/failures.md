@@ -13,3 +13,72 @@ access device and 20.8 mV for the 1.0/0.15 pull-down (40-sample runs at tt).
 Both were moved to L = 0.25 (access 0.8/0.25, pull-down 2.0/0.25), which brings
 their threshold sigma to 15.8 mV and 7.3 mV and the read SNM sigma to about
 6 mV at every corner.
+
+## Precharge fell before the last word line was down
+
+In the control block's first bench (all five corners, schematic), `pch_b` fell
+79 ps (tt) to 98 ps (ss_cold) before the last word line was below 10% of the
+supply. A five-stage delay from the clock had been taken as longer than the
+word-line fall, and it was not. `pch_b` is now also held high while the dummy
+word line is high, which leaves at least 0.17 ns at every corner without
+depending on a delay.
+
+## Enable race at the rising edge
+
+At ss_cold the three-stage delay that gates the clock with the registered
+enable ended 0.14 ns before `cen_q` settled in an enabled-to-disabled cycle,
+which could glitch `pch_b` and `wle`. The first cycle after a disabled one was
+also 0.2 ns slow. The delay now has seven stages, with 0.14 ns to 0.22 ns of
+margin at every corner.
+
+## Periphery PMOS leakage at minimum length
+
+Measured at ff_hot (1.98 V, 85 C), an off pfet_01v8 leaks 8.8 nA/um at
+W = 0.42 and 52 to 57 nA/um at W = 1 when L = 0.15, about 2.5 nA/um at
+L = 0.18, and a few pA/um from L = 0.25 up. The first-cut column periphery
+drew 845 nA at ff_hot, 203 nA of it in each output latch, and 68 um of
+word-line pull-up at L = 0.15 would have leaked about 3.9 uA, against the
+2 uA limit. Every PMOS that sits off across the supply in standby now has
+L = 0.25, and the column periphery leaks 2.5 nA.
+
+## Sense amplifier did not resolve at the cold corners
+
+In the first offset bench all 40 samples at ss_cold and fs_cold failed to
+resolve. With latch PMOS of 2/0.5 both latch devices were near threshold at
+1.62 V and -40 C, the latch stalled near 0.6 V, and both buffered outputs rose
+to about 1.1 V, which would set and reset the output latch together. The latch
+PMOS are now 4/0.15 and the buffer NMOS 2 um wide, so a 1 mV input resolves in
+about 1.2 ns and the wrong output stays below 0.03 V.
+
+## Write driver clamped the reading bitline
+
+A write driver built from NAND2 outputs held the write bus at the supply in
+reads, and since `csel` is high in reads too, it clamped the low bitline at
+0.59 V and let the cell current flow for the whole high phase. The driver now
+only pulls down, and the write bus is restored by PMOS stacks that conduct
+only while every `csel` is low. A floating bus would not serve either, because
+it is left at 0 V after a write and would share that charge onto the next
+read's bitline.
+
+## High bitline stayed low after a write
+
+At ss_cold the cell pulls the high bitline of the written pair to 0.6 V
+before it flips, and the bitline then stayed near 0.85 V for the rest of the
+cycle. A hold device driven from `wre` now pulls that bitline back to the
+supply through the read mux, about 2 ns after the word line rises.
+
+## Write time depended on the solver tolerance
+
+At ss_cold the write time came out 0.40 ns or 0.56 ns from decks that were
+identical up to 31 ns. With `reltol=1e-4` both give 0.56 ns, so a bench that
+measures write time needs the tighter tolerance.
+
+## Active current over the limit
+
+The first whole-macro run at tt drew 176.8 uA with writes and reads
+alternating at 50 MHz, against 150 uA (`signoff sim ... active --corner tt`,
+schematic). Split by block: control 82.5 uA, columns 72.6 uA, decoder
+21.2 uA, array 0.5 uA. The word line stays up for the whole high phase, so in
+every enabled cycle all 16 columns of the selected row discharge a bitline
+fully and precharge restores it. The control block drives wide L = 0.25 PMOS
+(chosen for leakage) in its clock tree, flip-flops and enable drivers.
