@@ -19,29 +19,19 @@ Vaddr_in addr_in 0 PWL(0 0 29.9n 0 30.1n {vdd} 49.9n {vdd} 50.1n 0)
 Vdin_in din_in 0 PWL(0 {vdd} 29.9n {vdd} 30.1n 0)
 Vdinb_in dinb_in 0 PWL(0 0 29.9n 0 30.1n {vdd})
 
-* pins through the source impedance
-Rclk clk_in clk 1k
-Rcen cen_in cen 1k
-Rwen wen_in wen 1k
-Raddr0 addr_in addr0 1k
-Raddr1 addr_in addr1 1k
-Raddr2 addr_in addr2 1k
-Raddr3 addr_in addr3 1k
-Raddr4 addr_in addr4 1k
-Raddr5 addr_in addr5 1k
-Rdin0 din_in din0 1k
-Rdin1 dinb_in din1 1k
-Rdin2 din_in din2 1k
-Rdin3 dinb_in din3 1k
-
-Xsram clk cen wen addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
-+ dout0 dout1 dout2 dout3 vdd vss sram64x4
-
-* output loads
-Cdout0 dout0 vss 10f
-Cdout1 dout1 vss 10f
-Cdout2 dout2 vss 10f
-Cdout3 dout3 vss 10f
+* pins, macro and output loads
+* The address pins share one waveform and the data pins two, through 0 V links.
+Vaddr0_in addr0_in addr_in 0
+Vaddr1_in addr1_in addr_in 0
+Vaddr2_in addr2_in addr_in 0
+Vaddr3_in addr3_in addr_in 0
+Vaddr4_in addr4_in addr_in 0
+Vaddr5_in addr5_in addr_in 0
+Vdin0_in din0_in din_in 0
+Vdin1_in din1_in dinb_in 0
+Vdin2_in din2_in din_in 0
+Vdin3_in din3_in dinb_in 0
+.include harness.spice
 
 .control
 set num_threads=1
