@@ -21,6 +21,11 @@ set header "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE
 set nfet_length 0.15
 set pfet_length 0.25
 
+# An off pfet_01v8 leaks about 2 nA/um at L 0.18 and ff_hot, against a few
+# pA/um at L 0.25. Switching paths take L 0.18 where the width off in standby
+# stays small, to cut their gate load.
+set switching_length 0.18
+
 # Writer
 
 # start a sheet with its generated note
@@ -136,7 +141,7 @@ proc inv [list tag input output wn wp reason [list ln $nfet_length] [list lp $pf
 }
 
 # The first input sits next to the output, so the late input goes first.
-proc nand {tag inputs output wn wp reason} {
+proc nand [list tag inputs output wn wp reason [list lp $pfet_length]] {
     set count [llength $inputs]
     set node $output
     for {set index 1} {$index <= $count} {incr index} {
@@ -145,16 +150,16 @@ proc nand {tag inputs output wn wp reason} {
         set node $next
     }
     for {set index 1} {$index <= $count} {incr index} {
-        mos p MP$tag$index $wp $::pfet_length $output [lindex $inputs $index-1] vdd $reason
+        mos p MP$tag$index $wp $lp $output [lindex $inputs $index-1] vdd $reason
     }
 }
 
-proc nor {tag inputs output wn wp reason} {
+proc nor [list tag inputs output wn wp reason [list lp $pfet_length]] {
     set count [llength $inputs]
     set node $output
     for {set index 1} {$index <= $count} {incr index} {
         set next [expr {$index == $count ? "vdd" : "[string tolower $tag]_mid$index"}]
-        mos p MP$tag$index $wp $::pfet_length $node [lindex $inputs $index-1] $next $reason
+        mos p MP$tag$index $wp $lp $node [lindex $inputs $index-1] $next $reason
         set node $next
     }
     for {set index 1} {$index <= $count} {incr index} {
@@ -162,26 +167,26 @@ proc nor {tag inputs output wn wp reason} {
     }
 }
 
-proc tgate {tag input output gate_n gate_p wn wp reason} {
+proc tgate [list tag input output gate_n gate_p wn wp reason [list lp $pfet_length]] {
     mos n MN$tag $wn $::nfet_length $output $gate_n $input $reason
-    mos p MP$tag $wp $::pfet_length $output $gate_p $input $reason
+    mos p MP$tag $wp $lp $output $gate_p $input $reason
 }
 
 # Simple gates
 
 begin_sheet sram_inv
 pins {a ipin y opin vdd iopin vss iopin}
-inv 1 a y 1.0 3.0 "select or enable line of about 30 fF, pfet at L 0.25 for leakage"
+inv 1 a y 1.0 2.0 "select or enable line of about 30 fF" $nfet_length $switching_length
 write_sheet
 
 begin_sheet sram_nand2
 pins {a ipin b ipin y opin vdd iopin vss iopin}
-nand S {a b} y 0.84 1.26 "drives one sram_inv"
+nand S {a b} y 0.84 1.0 "drives one sram_inv" $switching_length
 write_sheet
 
 begin_sheet sram_nand3
 pins {a ipin b ipin c ipin y opin vdd iopin vss iopin}
-nand S {a b c} y 1.26 1.26 "drives one sram_inv, stack of 3"
+nand S {a b c} y 1.26 1.0 "drives one sram_inv, stack of 3" $switching_length
 write_sheet
 
 begin_sheet sram_nor2
@@ -193,52 +198,52 @@ write_sheet
 
 begin_sheet sram_dff
 pins {d ipin clk ipin q opin vdd iopin vss iopin}
-inv CK1 clk ck_n 0.42 2.0 "local clock complement, one small load on clk"
-inv CK2 ck_n ck_p 0.84 2.5 "local true clock for four transmission gates, sets clk to q at ss_cold"
-tgate M1 d m1 ck_n ck_p 0.42 0.84 "master input, open while clk is low"
-inv M2 m1 m2 0.84 2.5 "master forward inverter, drives the slave through its gate"
+inv CK1 clk ck_n 0.42 0.64 "local clock complement, one small load on clk" $nfet_length $switching_length
+inv CK2 ck_n ck_p 0.42 0.84 "local true clock for four minimum transmission gates" $nfet_length $switching_length
+tgate M1 d m1 ck_n ck_p 0.42 0.42 "master input, open while clk is low" $switching_length
+inv M2 m1 m2 0.42 0.84 "master forward inverter, drives the slave through its gate" $nfet_length $switching_length
 inv M3 m2 m1_fb 0.42 0.42 "master keeper, weak" 0.3 0.35
-tgate M4 m1_fb m1 ck_p ck_n 0.42 0.84 "master keeper gate, closed while clk is high"
-tgate S1 m2 s1 ck_p ck_n 0.84 1.68 "slave input, open while clk is high, on the clk to q path"
-inv S2 s1 q 1.5 5.0 "output, about 25 fF of predecoder input and wire in 100 ps at ss_cold"
+tgate M4 m1_fb m1 ck_p ck_n 0.42 0.42 "master keeper gate, closed while clk is high" $switching_length
+tgate S1 m2 s1 ck_p ck_n 0.42 0.64 "slave input, open while clk is high, on the clk to q path" $switching_length
+inv S2 s1 q 0.84 2.0 "output, about 25 fF of predecoder input and wire" $nfet_length $switching_length
 inv S3 q s1_fb 0.42 0.42 "slave keeper, weak" 0.3 0.35
-tgate S4 s1_fb s1 ck_n ck_p 0.42 0.84 "slave keeper gate, closed while clk is low"
+tgate S4 s1_fb s1 ck_n ck_p 0.42 0.42 "slave keeper gate, closed while clk is low" $switching_length
 write_sheet
 
 # Clock generator
 
 begin_sheet sram_clock_gen
-pins {clk ipin cen_q ipin dwl ipin clk_reg opin pch_b opin wle opin vdd iopin vss iopin}
-inv C1 clk clk_n 1.0 3.0 "pin input, small load on the 1 kOhm source"
-inv C2 clk_n clk_reg 3.0 9.0 "12 flip-flop clocks and wire, about 40 fF"
+pins {clk ipin cen_q ipin dwl ipin sae_n ipin clk_reg opin pch_b opin wle opin vdd iopin vss iopin}
+inv C1 clk clk_n 0.64 1.5 "pin input, small load on the 1 kOhm source" $nfet_length $switching_length
+inv C2 clk_n clk_reg 1.2 3.0 "12 flip-flop clocks, the delay chain, two NANDs and wire, about 45 fF" $nfet_length $switching_length
 
 # build the seven-stage delay chain
 set delay "delay: clk_dly_n falls after cen_q has risen at every corner"
-inv D1 clk_reg dly1 0.42 1.26 $delay 0.3
+inv D1 clk_reg dly1 0.42 0.84 $delay 0.3
 for {set stage 2} {$stage <= 6} {incr stage} {
-    inv D$stage dly[expr {$stage - 1}] dly$stage 0.42 1.26 $delay 0.3
+    inv D$stage dly[expr {$stage - 1}] dly$stage 0.42 0.84 $delay 0.3
 }
-inv D7 dly6 clk_dly_n 0.42 1.26 $delay 0.3
+inv D7 dly6 clk_dly_n 0.42 0.84 $delay 0.3
 
-nor P1 {clk_dly_n cen_q} access 0.84 4.0 "delayed clock AND enabled"
-nor P2 {dwl access} pch_low 0.84 4.0 "holds precharge off until the dummy word line is down"
-inv P3 pch_low pch_on 1.5 4.0 "buffer stage, also starts wle"
-inv P4 pch_on pch_on_n 2.0 6.0 "buffer stage, fanout about 3"
-inv P5 pch_on_n pch_b 5.0 16.0 "17 precharge groups and wire, about 150 fF"
-nand W1 {pch_on clk_reg} wle_n 2.0 3.0 "wle rises two stages after the pch_b buffer starts, and falls first with clk_reg"
-inv W2 wle_n wle 4.0 16.0 "17 row NANDs, 4 column NANDs, wre, sae and wire, about 120 fF"
+nor P1 {clk_dly_n cen_q} access 0.64 2.0 "delayed clock AND enabled" $switching_length
+nor P2 {dwl access} pch_low 0.64 2.0 "holds precharge off until the dummy word line is down" $switching_length
+inv P3 pch_low pch_on 1.0 2.5 "buffer stage, also starts wle" $nfet_length $switching_length
+inv P4 pch_on pch_on_n 1.5 4.0 "buffer stage, fanout about 3" $nfet_length $switching_length
+inv P5 pch_on_n pch_b 3.5 9.0 "17 precharge groups and wire, about 150 fF" $nfet_length $switching_length
+nand W1 {pch_on sae_n clk_reg} wle_n 1.5 2.0 "wle rises two stages after the pch_b buffer starts, falls once sae has fired in a read, and falls first with clk_reg otherwise" $switching_length
+inv W2 wle_n wle 2.5 8.0 "17 row NANDs, 4 column NANDs, wre and wire, about 115 fF" $nfet_length $switching_length
 write_sheet
 
 # Predecoder
 
 begin_sheet sram_predecoder
 pins {a0 ipin a1 ipin p0 opin p1 opin p2 opin p3 opin vdd iopin vss iopin}
-inv A0 a0 a0_n 0.42 1.26 "complement, two NAND inputs"
-inv A1 a1 a1_n 0.42 1.26 "complement, two NAND inputs"
+inv A0 a0 a0_n 0.42 1.0 "complement, two NAND inputs" $nfet_length $switching_length
+inv A1 a1 a1_n 0.42 1.0 "complement, two NAND inputs" $nfet_length $switching_length
 set output 0
 foreach {bit0 bit1} {a0_n a1_n a0 a1_n a0_n a1 a0 a1} {
-    nand N$output [list $bit0 $bit1] p${output}_n 0.84 1.26 "drives the output inverter"
-    inv O$output p${output}_n p$output 1.0 3.0 "4 row NAND inputs and 16 rows of wire, about 25 fF"
+    nand N$output [list $bit0 $bit1] p${output}_n 0.84 1.0 "drives the output inverter" $switching_length
+    inv O$output p${output}_n p$output 1.0 2.5 "4 row NAND inputs and 16 rows of wire, about 25 fF" $nfet_length $switching_length
     incr output
 }
 write_sheet

@@ -5,7 +5,7 @@
 + ra2 ra3 ra4 ra5 wd0 wd1 wd2 wd3 vdd vss
 
 * clock, precharge and word-line enable
-xclock clk cen_q dwl clk_reg pch_b wle vdd vss sram_clock_gen
+xclock clk cen_q dwl sae_n clk_reg pch_b wle vdd vss sram_clock_gen
 
 * input registers
 xcen cen clk_reg cen_q vdd vss sram_dff
@@ -59,10 +59,11 @@ xcselb2 csel2 cselb2 vdd vss sram_inv
 xcselb3 csel3 cselb3 vdd vss sram_inv
 
 * replica column and sense enable
-* The detector output is high only while rbl is low, and wle falls before
-* pch_b restores rbl, so sae falls with wle in every read.
+* sae ends the word line in a read, so it is held by clk_reg instead of wle.
+* rbl stays low until pch_b restores it, which is after clk_reg has fallen,
+* so sae stays high for the rest of the high phase and falls with clk_reg.
 xreplica dwl pch_b rbl det vdd vss sram_replica_column
-xsae_n det wle wen_q sae_n vdd vss sram_nand3
+xsae_n det clk_reg wen_q sae_n vdd vss sram_nand3
 xsae0 sae_n sae vdd vss sram_inv
 xsae1 sae_n sae vdd vss sram_inv
 xsae2 sae_n sae vdd vss sram_inv
