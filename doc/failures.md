@@ -82,3 +82,14 @@ schematic). Split by block: control 82.5 uA, columns 72.6 uA, decoder
 every enabled cycle all 16 columns of the selected row discharge a bitline
 fully and precharge restores it. The control block drives wide L = 0.25 PMOS
 (chosen for leakage) in its clock tree, flip-flops and enable drivers.
+
+The control was then resized (PMOS on switching paths at L = 0.18, smaller
+flip-flops and clock buffers, a lighter `pch_b` and `wle` drive), and the
+word line of a read now ends once `sae` has fired. The active bench then gave
+149.8 uA at tt (control 56.1 uA, columns 72.3 uA, decoder 20.9 uA, array
+0.5 uA), with 0.2 uA of margin. Ending the read word line saved almost
+nothing in the columns, because a bitline at tt falls from 1.84 V to 0.45 V
+within 0.35 ns of the word line, while `wle` to `sae` takes about 0.62 ns:
+the sense inputs lag the bitlines through the PMOS read mux, so the replica
+fires only once the bitline has swung fully. A read path that follows the
+bitline closely, with a faster replica, is the way to real margin.
