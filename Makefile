@@ -34,7 +34,7 @@ $(LEAF_CELLS) &: scripts/leaf_cells.tcl
 spice/sram_array.spice: scripts/sram_array.tcl
 	tclsh $< > $@.tmp && mv $@.tmp $@
 
-benches/checkerboard.spice benches/alternate.spice: scripts/stimulus.tcl benches/pattern.txt
+benches/checkerboard.spice benches/alternate.spice &: scripts/stimulus.tcl tcl/pattern.tcl benches/pattern.txt
 	tclsh scripts/stimulus.tcl benches/pattern.txt benches
 
 readwrite: netlists
