@@ -118,4 +118,4 @@ was found.
      - serious
      - With the chip disabled and the clock stopped high, precharge is off and the bitlines and sense nodes float, drift to mid-rail within microseconds at ff_hot, and draw crowbar current in the output latch.
      - ``pch_b`` is held low in every disabled cycle at either clock level, and the sense inputs have their own precharge on ``pch_b``.
-     - ``standby`` parks the clock high and then low for 10 us each and prints the larger current.
+     - ``standby`` parks the clock high and then low for 10 us each; the rows ``standby_clock_parked_high`` and ``standby_dout_hold`` at ff_hot, with ``standby_leakage``.

@@ -30,11 +30,45 @@ control block.
 
 Every figure below comes from the schematic netlists, with the estimated wire
 loads of `spice/sram_wireloads.spice`. The array is not drawn yet, so no figure
-comes from an extracted layout and none from the model. Each figure names the
-command that made it (`signoff sim signoff/sram64x4.toml BENCH --corner C`).
-Rows marked pending are listed in `signoff/pending`.
+comes from an extracted layout and none from the model. All of them come from
+one run, `signoff run signoff/sram64x4.toml` inside `.ci/run`, in a fresh clone
+of the commit "Make the stimulus files one grouped target that follows the
+pattern reader"; one bench at one corner runs again with
+`signoff sim signoff/sram64x4.toml BENCH --corner C`. Margins are at 1.62 V
+over 40 fixed-seed mismatch samples at each corner. Rows marked pending are
+listed in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Bench | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Status |
+|---|---|---|---|---|---|---|---|---|
+| `function_tt` (words) | readwrite | at least 16 | 16 | | | | | met |
+| `checkerboard_16_words` (words) | readwrite | at least 16, extracted array | 16 | 16 | 16 | 16 | 16 | met on the schematic; the extracted array is pending |
+| `read_access` (ns) | readwrite | at most 4 | 2.031 | 3.026 | 1.537 | 2.614 | 2.469 | met |
+| `unselected_wordline` (mV) | readwrite | at most 100 | 7.2 | 4.0 | 10.1 | 6.8 | 5.3 | met |
+| `bitline_split_*` (mV) | readwrite | none, feeds the sense-margin goal | 770 | 563.7 | 916 | 657.8 | 665.3 | measured |
+| `droop_16_words` (words) | droop | at least 16, extracted array | 16 | 16 | 16 | 16 | 16 | met on the schematic; the extracted array is pending |
+| access under droop (ns), printed only | droop | none | 2.461 | 4.067 | 1.749 | 3.287 | 3.292 | measured, no row |
+| split under droop (mV), printed only | droop | none | 707.2 | 452.7 | 902 | 586.6 | 567.5 | measured, no row |
+| `read_snm_mean_*` (mV) | butterfly | none, feeds the goal | 375.7 | 397.6 | 348.6 | 318.6 | 426.6 | measured |
+| `read_snm_sigma_*` (mV) | butterfly | none, feeds the goal | 5.79 | 5.39 | 6.15 | 5.91 | 5.70 | measured |
+| `write_margin_mean_*` (mV) | butterfly | none, feeds the goal | 705.2 | 713.5 | 697.5 | 699.0 | 708.4 | measured |
+| `write_margin_sigma_*` (mV) | butterfly | none, feeds the goal | 7.25 | 7.48 | 7.08 | 7.09 | 7.37 | measured |
+| `sense_offset_sigma_*` (mV) | sense_offset | none, feeds the goal | 4.12 | 4.31 | 4.45 | 4.04 | 4.26 | measured |
+| `standby_leakage` (uA) | standby | at most 2 | | | 0.094 | | | met |
+| `standby_clock_parked_high` (uA) | standby | at most 2 | | | 0.088 | | | met |
+| `standby_dout_hold` (mV) | standby | at most 50 | | | 0 | | | met |
+| `active_current` (uA) | active | at most 150 | 149.79 | | | | | met, 0.2 uA of headroom |
+
+The goals, mean minus 6.4 sigma at the worst corner, from the same run:
+read SNM 280.8 mV (at least 90), write margin 652.2 mV (at least 150), sense
+margin 536.1 mV (at least 30), all met on the schematic. The droop bench
+prints access time and split as well; the specification sets no limit on
+them, and the droop access at ss_cold, 4.067 ns, is over the 4 ns of the
+droop-free row.
+
+Not yet built, and listed in `signoff/pending`: the drawn cell and array and
+their extraction, the replica column drawn with the array, the timed
+SystemVerilog model, the March C- self-test controller and its flow, the
+300-sample margin target and the runs at the crossings of the ranges.
 
 ## Using it
 
@@ -64,6 +98,33 @@ signed off. SIGNOFF OPEN means that everything that failed is in
 
 Inputs must be stable from 0.5 ns before to 0.5 ns after the rising edge.
 
+## Operation
+
+The high phase of the clock is the access and the low phase the precharge.
+`cen`, `wen`, `addr` and `din` are registered in rising-edge flip-flops clocked
+from the first clock stage. In an enabled cycle the precharge turns off
+(`pch_b` high), and the word-line enable `wle` rises once the registered
+address has settled through the predecoders. It gates the row NANDs, both
+polarities of the column selects and the write enable `wre`.
+
+In a read, the selected cells discharge one bitline of every column. A dummy
+word line at the far end of the row turns on four replica cells, which pull
+the replica bitline down. When it reaches the switching point of its detector,
+`sae` fires, the isolation devices cut the sense latch from the bitlines, the
+latch resolves, and the output latch drives `dout`. `sae` also ends the word
+line of a read, and holds until the clock falls. In a write, `wre` turns on
+the driver of the selected column, and the word line stays up for the whole
+high phase.
+
+At the falling edge the word lines fall first, and `pch_b` falls only once the
+dummy word line is down, so no cell sees a bitline restored under an open word
+line. A disabled cycle raises no word line and fires no sense amplifier, and
+`pch_b` stays low through it at either clock level, so the bitlines and sense
+inputs never float in standby. `dout` changes only in a read.
+
+The array holds data 1 as `q` high. Bit b lives in columns 4b to 4b+3, and the
+column position is `addr[1:0]`.
+
 ## Sources
 
 | Folder | Contents |
@@ -77,4 +138,11 @@ Inputs must be stable from 0.5 ns before to 0.5 ns after the rising edge.
 
 ## Run time
 
-RUN_TIME
+One `readwrite` run at tt, `signoff sim signoff/sram64x4.toml readwrite
+--corner tt -j 1`, took 6 min 37 s of wall time (5 min 42 s of user time) on
+one core, while the CI ran on the other cores. That is 23 s inside the plan's
+budget of 7 minutes. ngspice's own account of the run: 383.4 s of transient
+analysis out of 394.4 s elapsed, so the 64-cycle transient on the full
+netlist dominates and reading the netlist takes about 11 s. The whole CI took
+824 s for `signoff run`, with `readwrite` and `droop` at five corners each
+the longest runs (about 1,900 s of analysis each, summed over corners).
