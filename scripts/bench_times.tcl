@@ -10,13 +10,17 @@ if {![file isdirectory $top]} {
     exit 1
 }
 
-# collect every run log below a folder
+# collect the ngspice log of every bench run below a folder
+# A bench run's log is SPEC/BENCH/RUN/run.log, where SPEC is a folder named
+# spec. Other logs named run.log, such as a planted fault's sign-off log, are
+# not ngspice runs and are left out.
 proc run_logs {folder} {
     set found {}
     foreach path [glob -nocomplain -directory $folder *] {
         if {[file isdirectory $path]} {
             lappend found {*}[run_logs $path]
-        } elseif {[file tail $path] eq "run.log"} {
+        } elseif {[file tail $path] eq "run.log"
+                  && [lindex [file split $path] end-3] eq "spec"} {
             lappend found $path
         }
     }
@@ -24,15 +28,21 @@ proc run_logs {folder} {
 }
 
 # sum the times by configuration and bench
-# The bench is the folder above the run's own folder. ngspice prints its
+# The bench is the folder above the run's own folder. A run made under a
+# planted fault is counted apart, as "fault NAME: BENCH". ngspice prints its
 # analysis time in CPU seconds and its whole run, parsing included, as
 # elapsed seconds. Each run has one thread, so the two differ by the parse.
 set missing 0
 foreach log [run_logs $top] {
-    set parts [file split [file dirname [file dirname $log]]]
-    set bench [lindex $parts end]
-    set config [lindex [file split [string range $log [string length $top] end]] 1]
-    set key "$config $bench"
+    set parts [file split [string range $log [string length $top] end]]
+    set parts [lrange $parts [expr {[lindex $parts 0] eq "/" ? 1 : 0}] end]
+    set config [lindex $parts 0]
+    set bench [lindex $parts end-2]
+    set fault [lsearch -exact $parts faults]
+    if {$fault >= 0} {
+        set bench "fault [lindex $parts $fault+1]: $bench"
+    }
+    set key [list $config $bench]
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -55,7 +65,7 @@ if {![array exists runs]} {
     puts "bench_times: no run logs under $top"
     exit 1
 }
-puts [format "%-28s %-16s %6s %12s %12s %s" configuration bench runs analysis_s elapsed_s note]
+puts [format "%-28s %-44s %6s %12s %12s %s" configuration bench runs analysis_s elapsed_s note]
 foreach key [lsort [array names runs]] {
     lassign $key config bench
     set note ""
@@ -63,7 +73,7 @@ foreach key [lsort [array names runs]] {
         set note "$untimed($key) runs printed no time"
         set missing 1
     }
-    puts [format "%-28s %-16s %6d %12.1f %12.1f %s" $config $bench $runs($key) \
+    puts [format "%-28s %-44s %6d %12.1f %12.1f %s" $config $bench $runs($key) \
         $analysis($key) $elapsed($key) $note]
 }
 if {$missing} {

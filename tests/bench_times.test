@@ -1,0 +1,63 @@
+# Tests of the CPU time table that CI prints
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root scripts bench_times.tcl]
+set cases [file join $root tests cases bench_times]
+
+# run the script and return its exit code and output
+proc bench_times {args} {
+    set code [catch {exec tclsh $::script {*}$args 2>@1} output options]
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 2]
+        if {$status eq ""} {
+            set status 1
+        }
+    } else {
+        set status 0
+    }
+    return [list $status $output]
+}
+
+test sums-corners {two runs of one bench add up} -body {
+    lassign [bench_times [file join $cases timed]] status output
+    list $status [regexp {sram64x4 +readwrite +2 +30\.8 +34\.0} $output]
+} -result {0 1}
+
+test fault-apart {a run under a planted fault is counted apart} -body {
+    lassign [bench_times [file join $cases timed]] status output
+    list [regexp {sram64x4 +fault short_pullup: standby +1 +3\.0 +4\.0} $output] \
+        [regexp {\n\S+ +standby } $output]
+} -result {1 0}
+
+test fault-log-ignored {a fault's sign-off log is not taken for a bench} -body {
+    lassign [bench_times [file join $cases timed]] status output
+    list $status [regexp {faults} $output] [regexp {printed no time} $output]
+} -result {0 0 0}
+
+test untimed-fails {a run that printed no time fails the table} -body {
+    lassign [bench_times [file join $cases untimed]] status output
+    list $status [regexp {active +1 .*1 runs printed no time} $output]
+} -result {1 1}
+
+test no-folder {a missing folder fails with its name} -body {
+    lassign [bench_times [file join $cases nothing_here]] status output
+    list $status [string match "*no folder*nothing_here*" $output]
+} -result {1 1}
+
+test no-logs {a folder without run logs fails} -body {
+    set empty [file join [tcltest::temporaryDirectory] bench_times_empty]
+    file mkdir $empty
+    lassign [bench_times $empty] status output
+    file delete -force $empty
+    list $status [string match "*no run logs*" $output]
+} -result {1 1}
+
+test usage {no argument prints the usage} -body {
+    lassign [bench_times] status output
+    list $status [string match "usage:*" $output]
+} -result {2 1}
+
+cleanupTests
