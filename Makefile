@@ -6,7 +6,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 LEAF_CELLS := $(patsubst %,xschem/sram_%.sch,inv nand2 nand3 nor2 dff clock_gen predecoder row_driver replica_column)
 GENERATED := spice/sram_array.spice benches/checkerboard.spice benches/alternate.spice $(LEAF_CELLS)
 
-.PHONY: all netlists generated test readwrite clean
+.PHONY: all netlists generated test readwrite off_current clean
 
 all: netlists readwrite
 
@@ -39,6 +39,16 @@ benches/checkerboard.spice benches/alternate.spice &: scripts/stimulus.tcl tcl/p
 
 readwrite: netlists
 	signoff sim signoff/sram64x4.toml readwrite --corner tt
+
+# off current of single devices at ff_hot, the figures the sizing comments quote
+off_current:
+	@test -f $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice \
+	  || { echo "error: no SKY130 kit under PDK_ROOT='$(PDK_ROOT)'"; exit 1; }
+	@mkdir -p build
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ff" > build/kit_ff.spice
+	cd build && ngspice -b ../benches/off_current.sp 2>&1 | tee off_current.log | grep '_pa = '
+	@test "$$(grep -c '_pa = ' build/off_current.log)" -eq 10 \
+	  || { echo "error: the off-current run did not print all ten figures, see build/off_current.log"; exit 1; }
 
 test: netlists
 	tclsh tests/all.tcl

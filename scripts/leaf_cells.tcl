@@ -21,9 +21,9 @@ set header "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE
 set nfet_length 0.15
 set pfet_length 0.25
 
-# An off pfet_01v8 leaks about 2 nA/um at L 0.18 and ff_hot, against a few
-# pA/um at L 0.25. Switching paths take L 0.18 where the width off in standby
-# stays small, to cut their gate load.
+# At ff_hot an off pfet_01v8 leaks about 1.5 nA/um at L 0.18, against 2 pA/um
+# at L 0.25 and W 1 (93 pA/um at W 0.42; make off_current). Switching paths
+# take L 0.18 where the width off in standby stays small, to cut their gate load.
 set switching_length 0.18
 
 # Writer

@@ -13,7 +13,7 @@ C {iopin.sym} -200 0 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 20 0 0 {name=p7 lab=vss}
 T {sized from 40-sample butterfly runs at 1.62 V, five corners} -200 200 0 0 0.3 0.3 {}
 T {pull-up M2 M5: 0.42/0.5, narrow and long so that the access device wins a write;
-0.5 um keeps the pfet off current near 8 pA/um at ff_hot and its threshold sigma near 13 mV} 260 -130 0 0 0.2 0.2 {}
+0.5 um keeps the pfet off current near 0.06 pA at ff_hot (make off_current) and its threshold sigma near 13 mV} 260 -130 0 0 0.2 0.2 {}
 T {pull-down M1 M4: 2.0/0.25, W/L 8 against 3.2 for the access device (ratio 2.5) for the read margin;
 L 0.25 cuts the threshold sigma from 21 mV (1.0/0.15) to 7 mV} 260 -30 0 0 0.2 0.2 {}
 T {access M3 M6: 0.8/0.25, about twice the minimum width and 0.1 um longer;

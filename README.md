@@ -82,6 +82,7 @@ signed off. SIGNOFF OPEN means that everything that failed is in
 |---|---|
 | `make` | Netlists every leaf cell from xschem, types out the generated sources, and runs the `readwrite` bench at tt, ending with its figures. |
 | `make test` | Runs the project's own tests (the Tcl margin and measurement code) and ends with `N passed, N failed`. |
+| `make off_current` | Prints the off current of single nfet_01v8 and pfet_01v8 devices at ff_hot (1.98 V, 85 C), the figures that the sizing comments quote. |
 | `signoff run signoff/sram64x4.toml` | The whole sign-off, every bench at every corner. CI runs it through `.ci/run`. |
 
 ## Pins

@@ -34,8 +34,9 @@ margin at every corner.
 ## Periphery PMOS leakage at minimum length
 
 Measured at ff_hot (1.98 V, 85 C), an off pfet_01v8 leaks 8.8 nA/um at
-W = 0.42 and 52 to 57 nA/um at W = 1 when L = 0.15, about 2.5 nA/um at
-L = 0.18, and a few pA/um from L = 0.25 up. The first-cut column periphery
+W = 0.42 and 52 to 57 nA/um at W = 1 when L = 0.15, about 1.5 nA/um at
+L = 0.18, and 2 pA/um at L = 0.25 and W = 1 (93 pA/um at W = 0.42); the
+single-device run is `make off_current`. The first-cut column periphery
 drew 845 nA at ff_hot, 203 nA of it in each output latch, and 68 um of
 word-line pull-up at L = 0.15 would have leaked about 3.9 uA, against the
 2 uA limit. Every PMOS that sits off across the supply in standby now has
