@@ -51,9 +51,19 @@ let idd_ua = (idd_high_ua + idd_low_ua + abs(idd_high_ua - idd_low_ua)) / 2
 print idd_high_ua idd_low_ua idd_ua
 
 * data out must hold through standby
+* Every output is compared, since a floating node could move either level. A
+* measure that fails leaves its vector undefined, so no drift is printed.
 meas tran dout0_at_read FIND v(dout0) AT=99n
+meas tran dout1_at_read FIND v(dout1) AT=99n
+meas tran dout2_at_read FIND v(dout2) AT=99n
+meas tran dout3_at_read FIND v(dout3) AT=99n
 meas tran dout0_at_end FIND v(dout0) AT=20.1u
-let dout_drift_mv = abs(dout0_at_end - dout0_at_read) * 1000
+meas tran dout1_at_end FIND v(dout1) AT=20.1u
+meas tran dout2_at_end FIND v(dout2) AT=20.1u
+meas tran dout3_at_end FIND v(dout3) AT=20.1u
+let drift01 = max(abs(dout0_at_end - dout0_at_read), abs(dout1_at_end - dout1_at_read))
+let drift23 = max(abs(dout2_at_end - dout2_at_read), abs(dout3_at_end - dout3_at_read))
+let dout_drift_mv = max(drift01, drift23) * 1000
 print dout_drift_mv
 
 * report the CPU time for CI
