@@ -26,7 +26,8 @@ tran 0.5n 1300n
 * write the vectors for the post script
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* 12 digits keep apart the steps of a few fs that follow each breakpoint
+option numdgt=12
 wrdata readwrite.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xsram.sae)
 + v(xsram.xcolumns.sbl0) v(xsram.xcolumns.sbl1) v(xsram.xcolumns.sbl2) v(xsram.xcolumns.sbl3)
 + v(xsram.xcolumns.sblb0) v(xsram.xcolumns.sblb1) v(xsram.xcolumns.sblb2) v(xsram.xcolumns.sblb3)

@@ -1,0 +1,147 @@
+# Tests of the stimulus writer
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl pattern.tcl]
+set script [file join $root scripts stimulus.tcl]
+set pattern_file [file join $root benches pattern.txt]
+
+# write both stimulus files into a fresh folder and return it
+proc written {} {
+    set folder [file join [tcltest::temporaryDirectory] stimulus_out]
+    file delete -force $folder
+    file mkdir $folder
+    exec tclsh $::script $::pattern_file $folder
+    return $folder
+}
+
+# read every PWL source of a file as name -> {time_ns volts_or_level ...}
+# {vdd} is read as 1 and 0 as 0, so the values are logic levels.
+proc read_sources {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set sources [dict create]
+    set name ""
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {[regexp {^(V\w+) \w+ 0 PWL\($} $line -> name]} {
+            dict set sources $name {}
+        } elseif {$line eq "+ )"} {
+            set name ""
+        } elseif {$name ne "" && [regexp {^\+ ([0-9.]+)n? (\{vdd\}|0)$} $line -> time level]} {
+            dict lappend sources $name $time [expr {$level eq "{vdd}"}]
+        }
+    }
+    return $sources
+}
+
+# value of a piecewise-linear source at a time in ns
+proc value_at {points time} {
+    set value [lindex $points 1]
+    foreach {t0 v0} $points {
+        if {$t0 <= $time} {
+            set value $v0
+        }
+    }
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$t1 ne "" && $time > $t0 && $time < $t1} {
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $value
+}
+
+# level of each input in one operation
+proc levels {operation} {
+    lassign $operation cycle kind word data
+    set result [dict create Vcen_in 0 Vwen_in [expr {$kind eq "r"}]]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        dict set result Vaddr${bit}_in [expr {($word >> $bit) & 1}]
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set result Vdin${bit}_in [expr {($data >> $bit) & 1}]
+    }
+    return $result
+}
+
+set operations [pattern::checkerboard [pattern::read_words $pattern_file]]
+
+test window-inside {every input holds its level from 0.5 ns before to 0.5 ns after each edge} -body {
+    set sources [read_sources [file join [written] checkerboard.spice]]
+    set wrong 0
+    foreach operation $operations {
+        set edge [pattern::edge_ns [lindex $operation 0]]
+        dict for {name level} [levels $operation] {
+            foreach time [list [expr {$edge - 0.5}] $edge [expr {$edge + 0.5}]] {
+                if {abs([value_at [dict get $sources $name] $time] - $level) > 1e-9} {
+                    incr wrong
+                }
+            }
+        }
+    }
+    set wrong
+} -result 0
+
+test window-setup {every input carries the other level until 0.7 ns before each edge} -body {
+    set sources [read_sources [file join [written] checkerboard.spice]]
+    set wrong 0
+    foreach operation [lrange $operations 1 end] {
+        set edge [pattern::edge_ns [lindex $operation 0]]
+        dict for {name level} [levels $operation] {
+            if {abs([value_at [dict get $sources $name] [expr {$edge - 0.7}]] - (1 - $level)) > 1e-9} {
+                incr wrong
+            }
+        }
+    }
+    set wrong
+} -result 0
+
+test window-hold {cen leaves its level 0.7 ns after every edge but the last} -body {
+    set points [dict get [read_sources [file join [written] checkerboard.spice]] Vcen_in]
+    set wrong 0
+    foreach operation [lrange $operations 0 end-1] {
+        set edge [pattern::edge_ns [lindex $operation 0]]
+        if {[value_at $points [expr {$edge + 0.7}]] != 1} {
+            incr wrong
+        }
+    }
+    set wrong
+} -result 0
+
+test mid-cycle {the alternating stimulus changes inputs only at falling edges} -body {
+    set sources [read_sources [file join [written] alternate.spice]]
+    set wrong 0
+    dict for {name points} $sources {
+        if {$name eq "Vclk_in"} {
+            continue
+        }
+        foreach {time level} [lrange $points 2 end] {
+            set offset [expr {fmod($time - 10.0 + 0.1, 20.0)}]
+            if {$offset > 0.2 + 1e-6} {
+                incr wrong
+            }
+        }
+    }
+    set wrong
+} -result 0
+
+test usage {no arguments print the usage} -body {
+    list [catch {exec tclsh $script} message] [string match "usage:*" $message]
+} -result {1 1}
+
+test no-folder {a missing output folder fails with its name} -body {
+    list [catch {exec tclsh $script $pattern_file [file join [tcltest::temporaryDirectory] nowhere]} message] \
+        [string match "*nowhere*does not exist*" $message]
+} -result {1 1}
+
+test bad-pattern {a bad word list fails with the reader's message} -body {
+    set folder [written]
+    list [catch {exec tclsh $script [file join $root tests cases pattern_bad_address.txt] $folder} message] \
+        [string match "*not an address*" $message]
+} -result {1 1}
+
+file delete -force [file join [tcltest::temporaryDirectory] stimulus_out]
+cleanupTests

@@ -97,7 +97,10 @@ signed off. SIGNOFF OPEN means that everything that failed is in
 | `dout0` to `dout3` | out | Read data, held until the next read. |
 | `vdd`, `vss` | supply | 1.8 V rail shared with the CPU logic. |
 
-Inputs must be stable from 0.5 ns before to 0.5 ns after the rising edge.
+Inputs must be stable from 0.5 ns before to 0.5 ns after the rising edge. The
+`readwrite` and `droop` benches drive every input with its level only inside
+that window and with the other level outside it, so the checkerboard rows at
+each corner also show the window.
 
 ## Operation
 
@@ -132,7 +135,7 @@ column position is `addr[1:0]`.
 |---|---|
 | `xschem/` | Leaf cells. The bit cell and the column cells are hand-written schematics. The gates, flip-flop, clock generator, predecoder, row driver and replica column are typed out by `scripts/leaf_cells.tcl` from its device lists. |
 | `spice/` | Hand-written assemblies (`sram_control`, `sram_decoder`, `sram_columns`, the top `sram64x4`) and the estimated wire loads. `sram_array.spice` is typed out by `scripts/sram_array.tcl`. |
-| `benches/` | ngspice decks, one a bench. `pattern.txt` holds the 16 checkerboard words, from which `scripts/stimulus.tcl` types out `checkerboard.spice` and `alternate.spice`. |
+| `benches/` | ngspice decks, one a bench. `pattern.txt` holds the 16 checkerboard words, from which `scripts/stimulus.tcl` types out `checkerboard.spice` (inputs valid only inside the input window) and `alternate.spice` (inputs change at the falling edge). `off_current.sp` is the single-device run of `make off_current`. |
 | `tcl/` | Measurement code run after a deck: butterfly margins, read and write figures. |
 | `tests/` | tcltest files, their inputs in `tests/cases/`, and the planted fault patches in `tests/faults/`. |
 | `doc/` | The design review table and the log of design failures. |

@@ -94,3 +94,13 @@ within 0.35 ns of the word line, while `wle` to `sae` takes about 0.62 ns:
 the sense inputs lag the bitlines through the PMOS read mux, so the replica
 fires only once the bitline has swung fully. A read path that follows the
 bitline closely, with a faster replica, is the way to real margin.
+
+## Waveform times repeated after a breakpoint
+
+Once the checkerboard stimulus held each input only inside its window, the
+`readwrite` post script at ss_cold stopped with "time does not increase at
+9.0070000e-07" (`signoff sim signoff/sram64x4.toml readwrite --corner ss_cold`,
+schematic). After the breakpoint at the end of a hold ramp, ngspice takes
+steps of a few fs, and the 8 significant digits of `numdgt=7` printed three of
+them as the same time. The decks of `readwrite` and `droop` now print 12
+digits; the post script still rejects any time that does not increase.
