@@ -32,8 +32,8 @@ Every figure below comes from the schematic netlists, with the estimated wire
 loads of `spice/sram_wireloads.spice`. The array is not drawn yet, so no figure
 comes from an extracted layout and none from the model. All of them come from
 one run, `signoff run signoff/sram64x4.toml` inside `.ci/run`, in a fresh clone
-of the commit "Make the stimulus files one grouped target that follows the
-pattern reader"; one bench at one corner runs again with
+of the commit "Drive the checkerboard inputs only inside the input window and
+print waveform times to 12 digits"; one bench at one corner runs again with
 `signoff sim signoff/sram64x4.toml BENCH --corner C`. Margins are at 1.62 V
 over 40 fixed-seed mismatch samples at each corner. Rows marked pending are
 listed in `signoff/pending`.
@@ -42,12 +42,12 @@ listed in `signoff/pending`.
 |---|---|---|---|---|---|---|---|---|
 | `function_tt` (words) | readwrite | at least 16 | 16 | | | | | met |
 | `checkerboard_16_words` (words) | readwrite | at least 16, extracted array | 16 | 16 | 16 | 16 | 16 | met on the schematic; the extracted array is pending |
-| `read_access` (ns) | readwrite | at most 4 | 2.031 | 3.026 | 1.537 | 2.614 | 2.469 | met |
-| `unselected_wordline` (mV) | readwrite | at most 100 | 7.2 | 4.0 | 10.1 | 6.8 | 5.3 | met |
-| `bitline_split_*` (mV) | readwrite | none, feeds the sense-margin goal | 770 | 563.7 | 916 | 657.8 | 665.3 | measured |
+| `read_access` (ns) | readwrite | at most 4 | 1.997 | 2.912 | 1.500 | 2.533 | 2.388 | met |
+| `unselected_wordline` (mV) | readwrite | at most 100 | 7.2 | 4.0 | 10.1 | 6.8 | 5.5 | met |
+| `bitline_split_*` (mV) | readwrite | none, feeds the sense-margin goal | 787 | 558.6 | 929.8 | 660.7 | 664.7 | measured |
 | `droop_16_words` (words) | droop | at least 16, extracted array | 16 | 16 | 16 | 16 | 16 | met on the schematic; the extracted array is pending |
-| access under droop (ns), printed only | droop | none | 2.461 | 4.067 | 1.749 | 3.287 | 3.292 | measured, no row |
-| split under droop (mV), printed only | droop | none | 707.2 | 452.7 | 902 | 586.6 | 567.5 | measured, no row |
+| access under droop (ns), printed only | droop | none | 2.489 | 4.437 | 1.760 | 3.381 | 3.397 | measured, no row |
+| split under droop (mV), printed only | droop | none | 690.5 | 459.9 | 871.5 | 576.6 | 563.2 | measured, no row |
 | `read_snm_mean_*` (mV) | butterfly | none, feeds the goal | 375.7 | 397.6 | 348.6 | 318.6 | 426.6 | measured |
 | `read_snm_sigma_*` (mV) | butterfly | none, feeds the goal | 5.79 | 5.39 | 6.15 | 5.91 | 5.70 | measured |
 | `write_margin_mean_*` (mV) | butterfly | none, feeds the goal | 705.2 | 713.5 | 697.5 | 699.0 | 708.4 | measured |
@@ -55,14 +55,14 @@ listed in `signoff/pending`.
 | `sense_offset_sigma_*` (mV) | sense_offset | none, feeds the goal | 4.12 | 4.31 | 4.45 | 4.04 | 4.26 | measured |
 | `standby_leakage` (uA) | standby | at most 2 | | | 0.094 | | | met |
 | `standby_clock_parked_high` (uA) | standby | at most 2 | | | 0.088 | | | met |
-| `standby_dout_hold` (mV) | standby | at most 50 | | | 0 | | | met |
+| `standby_dout_hold` (mV) | standby | at most 50 | | | 0.00002 | | | met, over all four outputs |
 | `active_current` (uA) | active | at most 150 | 149.79 | | | | | met, 0.2 uA of headroom |
 
 The goals, mean minus 6.4 sigma at the worst corner, from the same run:
 read SNM 280.8 mV (at least 90), write margin 652.2 mV (at least 150), sense
-margin 536.1 mV (at least 30), all met on the schematic. The droop bench
+margin 531.0 mV (at least 30), all met on the schematic. The droop bench
 prints access time and split as well; the specification sets no limit on
-them, and the droop access at ss_cold, 4.067 ns, is over the 4 ns of the
+them, and the droop access at ss_cold, 4.437 ns, is over the 4 ns of the
 droop-free row.
 
 Not yet built, and listed in `signoff/pending`: the drawn cell and array and
@@ -143,10 +143,11 @@ column position is `addr[1:0]`.
 ## Run time
 
 One `readwrite` run at tt, `signoff sim signoff/sram64x4.toml readwrite
---corner tt -j 1`, took 6 min 37 s of wall time (5 min 42 s of user time) on
-one core, while the CI ran on the other cores. That is 23 s inside the plan's
-budget of 7 minutes. ngspice's own account of the run: 383.4 s of transient
-analysis out of 394.4 s elapsed, so the 64-cycle transient on the full
-netlist dominates and reading the netlist takes about 11 s. The whole CI took
-824 s for `signoff run`, with `readwrite` and `droop` at five corners each
-the longest runs (about 1,900 s of analysis each, summed over corners).
+--corner tt -j 1`, on the checkerboard with the input window, took 6 min 39 s
+of wall time (6 min 29 s of user time) on one core, while seven other benches
+ran on the other cores. That is 21 s inside the plan's budget of 7 minutes. In
+the CI run named above, ngspice's own account of the tt run is 373 s of
+transient analysis out of 385 s elapsed, so the 64-cycle transient on the
+full netlist dominates and reading the netlist takes about 12 s. The whole CI
+took 838 s for `signoff run`, with `readwrite` and `droop` at five corners
+each the longest runs (about 1,850 s of analysis each, summed over corners).
