@@ -2,9 +2,9 @@
 
 * sense enable driver
 * One subcircuit, so that the offset bench drives its sense amplifier from
-* the same stage as the macro. Five inverters in parallel give sae an edge of
-* about 60 ps at tt into four sense amplifiers, four output latches and the
-* line across the columns.
+* the same stage as the macro. Five inverters in parallel drive four sense
+* amplifiers, four output latches and the line across the columns, about
+* 75 fF.
 .subckt sram_sense_driver sae_n sae vdd vss
 xsae0 sae_n sae vdd vss sram_inv
 xsae1 sae_n sae vdd vss sram_inv
