@@ -4,98 +4,169 @@ sram64x4 is a 64-word by 4-bit single-port static RAM hard macro for a
 microcontroller's scratchpad, designed at transistor level on SKY130
 (nfet_01v8 and pfet_01v8). It runs from the CPU logic's rail, 1.62 V to
 1.98 V, from -40 C to 85 C, at a 50 MHz clock. It holds a 16 by 16 array of 6T
-cells, a static row decoder, PMOS precharge, a 4:1 column mux with write
-drivers, latch sense amplifiers with input isolation, and a replica-timed
-control block.
+cells drawn under the ordinary logic rules, a static row decoder, PMOS
+precharge, a 4:1 column mux with write drivers, latch sense amplifiers with
+input isolation, and a control block whose sense enable is timed by a replica
+column on a dummy word line. The array, its replica column and its dummy row
+are drawn in Magic and extracted; the periphery is simulated from its
+schematics with estimated wire loads.
 
 ```
    clk cen wen addr din
         |
  +------v--------------------+      +------------------------------+
- | sram_control: input flops,|----->| sram_decoder: predecoders,   |
- | pch_b, wle, wre, csel,    |      | 16 word-line drivers,        |
- | replica column, sae       |<-----| dummy word line (dwl)        |
- +------+--------------------+      +--------------+---------------+
-        |                                          | wl[15:0]
-        |                          +---------------v---------------+
-        |                          | sram_array: 16 x 16 6T cells  |
-        +------------------------->| sram_columns: precharge (x16),|
-                                   | 4:1 mux and write driver (x4),|
-                                   | sense amp, output latch (x4)  |
-                                   +---------------+---------------+
+ | sram_control: registers,  |----->| sram_decoder: predecoders,   |
+ | clock phases, pch_b, wle, |      | low lines gated by wle,      |
+ | dwle, column selects,     |      | 16 word-line drivers, dummy  |
+ | replica detector, sae     |<--+  | word-line driver (dwle)      |
+ +------+--------------------+   |  +--------------+---------------+
+        |                        |                 | wl[15:0], dwl
+        |                        |  +--------------v---------------+
+        |                        +--| sram_array (drawn): 16 x 16  |
+        |                      rbl  | cells, replica column, dummy |
+        |                           | row                          |
+        |                           +--------------+---------------+
+        |                                          | bl, blb [15:0]
+        |                           +--------------v---------------+
+        +-------------------------->| sram_columns: precharge (x16)|
+                                    | 4:1 mux and write driver (x4)|
+                                    | sense amp, output latch (x4) |
+                                    +--------------+---------------+
                                                    | dout[3:0]
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists, with the estimated wire
-loads of `spice/sram_wireloads.spice`. The array is not drawn yet, so no figure
-comes from an extracted layout and none from the model. All of them come from
-one run, `signoff run signoff/sram64x4.toml` inside `.ci/run`, in a fresh clone
-of the commit "Drive the checkerboard inputs only inside the input window and
-print waveform times to 12 digits"; one bench at one corner runs again with
-`signoff sim signoff/sram64x4.toml BENCH --corner C`. Margins are at 1.62 V
-over 40 fixed-seed mismatch samples at each corner. Rows marked pending are
-listed in `signoff/pending`.
+The figures below come from one run, `signoff run signoff/sram64x4.toml`
+inside `.ci/run`, in a fresh clone of the commit "Enter the third review's
+cases and the failures met on the read path and the layout". The bit cell
+and the array (with its replica column and dummy row) are the extracted
+layout, capacitance only; the periphery is its schematic with the estimated
+wire loads of `spice/sram_wireloads.spice`, `spice/sram_decoder.spice` and
+`spice/sram_control.spice`. No figure comes from a model. Margins are at
+1.62 V over 40 fixed-seed mismatch samples at each corner. One bench at one
+corner runs again with `signoff sim signoff/sram64x4.toml BENCH --corner C`.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Status |
 |---|---|---|---|---|---|---|---|---|
 | `function_tt` (words) | readwrite | at least 16 | 16 | | | | | met |
-| `checkerboard_16_words` (words) | readwrite | at least 16, extracted array | 16 | 16 | 16 | 16 | 16 | met on the schematic; the extracted array is pending |
-| `read_access` (ns) | readwrite | at most 4 | 1.997 | 2.912 | 1.500 | 2.533 | 2.388 | met |
-| `unselected_wordline` (mV) | readwrite | at most 100 | 7.2 | 4.0 | 10.1 | 6.8 | 5.5 | met |
-| `bitline_split_*` (mV) | readwrite | none, feeds the sense-margin goal | 787 | 558.6 | 929.8 | 660.7 | 664.7 | measured |
-| `droop_16_words` (words) | droop | at least 16, extracted array | 16 | 16 | 16 | 16 | 16 | met on the schematic; the extracted array is pending |
-| access under droop (ns), printed only | droop | none | 2.489 | 4.437 | 1.760 | 3.381 | 3.397 | measured, no row |
-| split under droop (mV), printed only | droop | none | 690.5 | 459.9 | 871.5 | 576.6 | 563.2 | measured, no row |
-| `read_snm_mean_*` (mV) | butterfly | none, feeds the goal | 375.7 | 397.6 | 348.6 | 318.6 | 426.6 | measured |
-| `read_snm_sigma_*` (mV) | butterfly | none, feeds the goal | 5.79 | 5.39 | 6.15 | 5.91 | 5.70 | measured |
-| `write_margin_mean_*` (mV) | butterfly | none, feeds the goal | 705.2 | 713.5 | 697.5 | 699.0 | 708.4 | measured |
-| `write_margin_sigma_*` (mV) | butterfly | none, feeds the goal | 7.25 | 7.48 | 7.08 | 7.09 | 7.37 | measured |
-| `sense_offset_sigma_*` (mV) | sense_offset | none, feeds the goal | 4.12 | 4.31 | 4.45 | 4.04 | 4.26 | measured |
-| `standby_leakage` (uA) | standby | at most 2 | | | 0.094 | | | met |
-| `standby_clock_parked_high` (uA) | standby | at most 2 | | | 0.088 | | | met |
-| `standby_dout_hold` (mV) | standby | at most 50 | | | 0.00002 | | | met, over all four outputs |
-| `active_current` (uA) | active | at most 150 | 149.79 | | | | | met, 0.2 uA of headroom |
+| `checkerboard_16_words` (words) | readwrite | at least 16 | 16 | 16 | 16 | 16 | 16 | met on the extracted array |
+| `read_access` (ns) | readwrite | at most 4, stretch | 1.870 | 2.899 | 1.399 | 2.388 | 2.317 | met |
+| `bitline_split_*` (mV) | readwrite | none, feeds the sense-margin goal | 149.4 | 197.8 | 133.2 | 145.7 | 154.8 | measured |
+| `unselected_wordline` (mV) | readwrite | at most 100 | 38.7 | 23.3 | 51.7 | 33.1 | 28.5 | met |
+| `precharge_after_wordline` (ns) | readwrite | at least 0.1 | 0.263 | 0.438 | 0.185 | 0.373 | 0.321 | met (pch_b at 90% in this run, see below) |
+| `droop_16_words` (words) | droop | at least 16 | 16 | 16 | 16 | 16 | 16 | met on the extracted array |
+| access under droop (ns) | droop | none | 2.361 | 4.353 | 1.625 | 3.187 | 3.286 | printed, no row |
+| split under droop (mV) | droop | none | 186.7 | 219.0 | 155.2 | 184.6 | 192.2 | printed, no row |
+| `disturb_words` (words) | disturb | at least 4 | 4 | 4 | 4 | 4 | 4 | met, 26 of 26 reads |
+| `disturb_droop_words` (words) | disturb_droop | at least 4 | 4 | 4 | 4 | 4 | 4 | met, 26 of 26 reads |
+| `read_snm_mean_*` (mV) | butterfly | none, feeds the goal | 374.5 | 396.6 | 346.8 | 316.6 | 426.6 | measured on the extracted cell |
+| `read_snm_sigma_*` (mV) | butterfly | none, feeds the goal | 5.41 | 5.62 | 5.38 | 5.48 | 5.49 | measured on the extracted cell |
+| `write_margin_mean_*` (mV) | butterfly | none, feeds the goal | 703.7 | 712.4 | 695.7 | 697.4 | 706.9 | measured on the extracted cell |
+| `write_margin_sigma_*` (mV) | butterfly | none, feeds the goal | 7.58 | 7.85 | 7.36 | 7.43 | 7.63 | measured on the extracted cell |
+| `sense_offset_sigma_*` (mV) | sense_offset | none, feeds the goal | 8.55 | 8.62 | 7.90 | 8.35 | 8.76 | measured |
+| `standby_leakage` (uA) | standby | at most 2 | | | 0.0896 | | | met |
+| `standby_clock_parked_high` (uA) | standby | at most 2 | | | 0.0896 | | | met |
+| `standby_dout_hold` (mV) | standby | at most 50 | | | 0.0000025 | | | met, over all four outputs |
+| `active_current` (uA) | active | at most 150 | 118.27 | | | | | met, with every address and data pin moving each cycle |
 
-The goals, mean minus 6.4 sigma at the worst corner, from the same run:
-read SNM 280.8 mV (at least 90), write margin 652.2 mV (at least 150), sense
-margin 531.0 mV (at least 30), all met on the schematic. The droop bench
-prints access time and split as well; the specification sets no limit on
-them, and the droop access at ss_cold, 4.437 ns, is over the 4 ns of the
-droop-free row.
+The goals, mean minus 6.4 sigma at the worst corner, from the same run: read
+SNM 281.5 mV (at least 90), write margin 648.6 mV (at least 150), and sense
+margin 82.7 mV (at least 30, the split at ff_hot less 6.4 times its offset
+sigma). All three are met.
 
-`make margins_300`, run once on the schematic cell at commit 8d9e72d, gives
-these figures from 300 fixed-seed samples at 1.62 V. Every lower bound is
-above the goal of its margin (read SNM 90 mV, write margin 150 mV).
+The active current by block, from one run of `make active_blocks` at tt (the
+same stimulus on a copy of the top netlist with a supply for each block,
+extracted array, run at the commit "Take pch_b falling at 80% of the supply,
+below the rail of the droop benches, and add make crossings"):
+
+| Block | Current (uA) |
+|---|---|
+| control (registers, clock phases, replica detector, `sae` driver) | 56.16 |
+| precharge | 27.11 |
+| decoder (predecoders, word-line and dummy word-line drivers) | 21.05 |
+| sense amplifiers and output latches | 9.44 |
+| column mux and write drivers | 4.51 |
+| array with replica column and dummy row | 0.01 |
+| total | 118.28 |
+
+The same run repeated at `reltol=1e-4` gave a total of 118.08 uA, 0.17% less.
+
+In that run `pch_b` was taken as falling at 90% of the supply. On the droop
+benches the drooping rail crossed that level by itself, and the ff_hot runs
+printed -9.6 ns, so the measure now takes 80%; the figures of the table come
+from the readwrite bench, whose rail does not move.
+
+The offset sigma of 7.9 to 8.8 mV is over the plan's budget of 8 mV at four
+corners. The latch devices were made smaller (1.5/0.3) so that the latch
+nodes follow the bitlines at a small split, which raised it from about 3 mV;
+the sense margin still clears its goal by 52 mV at the worst corner.
+
+`make margins_300` on the extracted cell (300 fixed-seed samples at 1.62 V,
+run at the commit "Merge the benches of the offset on the real column, the
+disturb runs, the drooping inputs and the fair active stimulus") gives every
+lower bound above its goal:
 
 | Corner | Margin | Mean (mV) | Sigma (mV) | Mean - 6.4 sigma (mV) | Lower 95% bound (mV) |
 |---|---|---|---|---|---|
-| sf_hot | read SNM | 319.81 | 5.52 | 284.47 | 280.37 |
-| sf_hot | write margin | 699.22 | 7.22 | 653.01 | 647.82 |
-| ff_hot | read SNM | 349.69 | 5.60 | 313.85 | 309.62 |
-| ff_hot | write margin | 697.66 | 7.18 | 651.69 | 646.53 |
+| sf_hot | read SNM | 317.51 | 5.38 | 283.11 | 279.49 |
+| sf_hot | write margin | 697.57 | 7.30 | 650.86 | 645.46 |
+| ff_hot | read SNM | 347.66 | 5.35 | 313.42 | 309.79 |
+| ff_hot | write margin | 695.79 | 7.26 | 649.36 | 643.97 |
 
-Not yet built, and listed in `signoff/pending`: the drawn cell and array and
-their extraction, the replica column drawn with the array, the timed
-SystemVerilog model, the March C- self-test controller and its flow, and the
-runs at the crossings of the ranges.
+Not yet built, and listed in `signoff/pending`: the timed SystemVerilog model,
+the March C- self-test controller, its benches and its flow, and the faults
+that come with them.
+
+## Layout
+
+![Drawn layout of sram_array](doc/sram_array_layout.png)
+
+The picture is drawn from the layout by `make layout_png`
+(`scripts/layout_png.py`). `signoff run signoff/sram_array.toml` passes DRC
+with zero errors in both the kit's KLayout deck and Magic's rules, matches
+every cell in LVS, extracts them, and holds the array's leakage at ff_hot to
+0.0068 uA (at most 1.2 uA, the array's share of the standby budget).
+
+| Item | Figure |
+|---|---|
+| Cell pitch | 5.38 x 2.72 um, 14.63 um2 (19.41 um2 over the bounding box, with the shared well and tap edges) |
+| Array with replica column and dummy row | 92.56 x 46.24 um, 4,280 um2 (signoff's figure 4,357.7 um2) |
+| Bitline wiring (bl7, blb7) | 7.5 fF, 8.4 fF |
+| Word-line wiring | 25.5 fF; metal 2, about 41 ohm across the row |
+| Dummy word-line wiring | 22.0 fF; about 47 ohm to the lowest pulling cell |
+| Replica bitline wiring | 7.3 fF |
+
+The capacitances are wiring only, from signoff's extraction; gates and
+junctions come from the device models. Both halves of the cell are one
+drawing moved sideways, never mirrored, so that the pairs match in
+orientation. The array mirrors rows and columns so that bitline contacts,
+substrate taps and supply diffusions are shared. Word lines run across each
+row in metal 2 and bitlines down each column in metal 1. The replica column
+sits at the far end of every row, with its own gates (four on `dwl`, the rest
+on ground). The dummy row at the top carries `dwl` across all 16 columns over
+32 access gates whose bitline contacts are left out.
 
 ## Using it
 
-You need the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Tcl 8.6, GNU make
-and `signoff`, the project's sign-off tool. `signoff` judges the project and
-is not part of it. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is in
+You need the SKY130 kit under `$PDK_ROOT`, xschem, Magic, ngspice, Tcl 8.6,
+GNU make and `signoff`, the project's sign-off tool. `signoff` judges the
+project and is not part of it. Its last line is the verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is in
 `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | Netlists every leaf cell from xschem, types out the generated sources, and runs the `readwrite` bench at tt, ending with its figures. |
-| `make test` | Runs the project's own tests (the Tcl margin and measurement code) and ends with `N passed, N failed`. |
-| `make margins_300` | Runs 300 fixed-seed samples of the `butterfly` bench at sf_hot and at ff_hot on 2 cores, and prints for read SNM and write margin the mean, the sigma, mean minus 6.4 sigma and the lower 95% bound of that figure. The bound follows E. Baravelli, L. De Marchi, N. Speciale, "VDD scalability of FinFET SRAMs: Robustness of different design options against LER-induced variations", Section 3.2: the lower end of the Student's t interval of the mean minus 6.4 times the upper end of Bonett's interval of the sigma. It takes about 2 minutes and is not part of CI. |
-| `make off_current` | Prints the off current of single nfet_01v8 and pfet_01v8 devices at ff_hot (1.98 V, 85 C), the figures that the sizing comments quote. |
-| `signoff run signoff/sram64x4.toml` | The whole sign-off, every bench at every corner. CI runs it through `.ci/run`. |
+| `make layout` | Draws the bit cell, the dummy and replica cells and the array from their Magic scripts into `build/layout/`. |
+| `make test` | Runs the project's own tests (margin, bound and measurement code, stimulus, netlists) and ends with `N passed, N failed`. |
+| `make margins_300` | Runs 300 fixed-seed samples of `butterfly` at sf_hot and ff_hot and prints mean, sigma, mean minus 6.4 sigma and its lower 95% bound, the lower end of the Student's t interval of the mean less 6.4 times the upper end of Bonett's interval of the sigma, after E. Baravelli, L. De Marchi, N. Speciale, "VDD scalability of FinFET SRAMs: Robustness of different design options against LER-induced variations", Section 3.2. About 3 minutes. |
+| `make active_blocks` | Runs the active stimulus at tt on a copy of the top netlist with a supply for each block, prints each block's current, and runs it again at `reltol=1e-4`. About 10 minutes. |
+| `make crossings` | Runs `butterfly` and `sense_offset` at the seven crossings of the ranges, `standby` at the two fast ones, and `readwrite` at the slowest and fastest. About 30 minutes on 8 cores; `doc/crossings.md` records a run. |
+| `make layout_png` | Draws `doc/sram_array_layout.png` with the klayout module of `$PYTHON_EXE`. |
+| `make off_current` | Prints the off current of single nfet_01v8 and pfet_01v8 devices at ff_hot, the figures that the sizing notes quote. |
+| `signoff run signoff/sram64x4.toml` | The whole sign-off of the macro, every bench at every corner. |
+| `signoff run signoff/sram_array.toml` | DRC, LVS and extraction of the drawn cells, the array's leakage, and the layout fault. |
 
 ## Pins
 
@@ -110,33 +181,43 @@ signed off. SIGNOFF OPEN means that everything that failed is in
 | `vdd`, `vss` | supply | 1.8 V rail shared with the CPU logic. |
 
 Inputs must be stable from 0.5 ns before to 0.5 ns after the rising edge. The
-`readwrite` and `droop` benches drive every input with its level only inside
-that window and with the other level outside it, so the checkerboard rows at
+`readwrite`, `droop` and `disturb` benches drive every input with its level
+only inside that window and with the other level outside it, so their rows at
 each corner also show the window.
 
 ## Operation
 
 The high phase of the clock is the access and the low phase the precharge.
-`cen`, `wen`, `addr` and `din` are registered in rising-edge flip-flops clocked
-from the first clock stage. In an enabled cycle the precharge turns off
-(`pch_b` high), and the word-line enable `wle` rises once the registered
-address has settled through the predecoders. It gates the row NANDs, both
-polarities of the column selects and the write enable `wre`.
+`cen`, `wen`, `addr` and `din` are registered in twelve rising-edge
+flip-flops, which share the clock generator's two phases (`clk_n` and
+`clk_reg`). In an enabled cycle a delayed copy of the clock, `access`, turns
+precharge off (`pch_b` high) and starts two enables. The dummy word-line
+enable `dwle` follows four inverters later, opens the read mux of the
+selected column position, and, in a read, raises the dummy word line. The
+word-line enable `wle` comes later still, once the decode has settled; it
+gates the four low predecode lines, and so the selected word line, and the
+write driver enable `wre`. The write mux opens only in writes.
 
-In a read, the selected cells discharge one bitline of every column. A dummy
-word line at the far end of the row turns on four replica cells, which pull
-the replica bitline down. When it reaches the switching point of its detector,
-`sae` fires, the isolation devices cut the sense latch from the bitlines, the
-latch resolves, and the output latch drives `dout`. `sae` also ends the word
-line of a read, and holds until the clock falls. In a write, `wre` turns on
-the driver of the selected column, and the word line stays up for the whole
-high phase.
+In a read, the selected cells discharge one bitline of every column, and the
+sense nodes follow through the read mux. The dummy word line runs across the
+drawn row like any word line and then turns on four replica cells, which pull
+the replica bitline `rbl` down. The dummy word line leads the real ones by
+about the delay from `rbl` through the detector and the `sae` driver, so
+`sae` rises soon after the real word line, at a split set by the replica
+cells. `sae` turns the sense latch on and its isolation devices off, the
+output latch drives `dout`, and the read word line ends through `wle`. `dout`
+changes only in a read.
 
-At the falling edge the word lines fall first, and `pch_b` falls only once the
-dummy word line is down, so no cell sees a bitline restored under an open word
-line. A disabled cycle raises no word line and fires no sense amplifier, and
-`pch_b` stays low through it at either clock level, so the bitlines and sense
-inputs never float in standby. `dout` changes only in a read.
+In a write, `wre` turns on the driver of the selected column through the
+write mux, and the word line stays up for the whole high phase. The sense
+outputs are held low in a write, because the written bitline drags the sense
+node to about 0.8 V.
+
+At the falling edge the word lines fall with `wle`, and precharge starts only
+once `access` has fallen and, in a read, the dummy word line is down. A
+disabled cycle raises no word line and fires no sense amplifier, and `pch_b`
+stays low through it at either clock level, so the bitlines and sense inputs
+never float in standby.
 
 The array holds data 1 as `q` high. Bit b lives in columns 4b to 4b+3, and the
 column position is `addr[1:0]`.
@@ -146,20 +227,26 @@ column position is `addr[1:0]`.
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, one hand-kept schematic each. The notes beside the devices give the reasons for their sizes. |
-| `spice/` | Hand-written assemblies (`sram_control`, `sram_decoder`, `sram_columns`, the top `sram64x4`) and the estimated wire loads. `sram_array.spice` is typed out by `scripts/sram_array.tcl`. |
-| `benches/` | ngspice decks, one a bench. `pattern.txt` holds the 16 checkerboard words, from which `scripts/stimulus.tcl` types out `checkerboard.spice` (inputs valid only inside the input window) and `alternate.spice` (inputs change at the falling edge). `off_current.sp` is the single-device run of `make off_current`. |
-| `tcl/` | Measurement code run after a deck (butterfly margins, read and write figures), and the margin bounds that `scripts/margins_300.tcl` prints for `make margins_300`. |
+| `spice/` | Hand-written assemblies (`sram_control`, `sram_decoder`, `sram_columns`, the top `sram64x4`) and the estimated wire loads. `sram_array.spice` (the array's schematic, which LVS compares) and `sram_array_ic.spice` (the storage nodes' initial conditions) are typed out by `scripts/sram_array.tcl`. |
+| `layout/` | Magic Tcl scripts of the drawn cells and the array. `bitcell_parts.tcl` holds the geometry that the three cells share. |
+| `benches/` | ngspice decks, one a bench. `scripts/stimulus.tcl` types out the checkerboard, active and disturb stimuli from `benches/pattern.txt` and `tcl/pattern.tcl`; `inputs_fixed.spice` and `inputs_rail.spice` scale their logic levels to the inputs' high level. |
+| `tcl/` | Measurement code run after a deck (butterfly margins, read, write, precharge and disturb figures) and the margin bounds of `make margins_300`. |
+| `scripts/` | The generators named above, `block_supplies.tcl` for `make active_blocks`, `layout_png.py` and `margins_300.tcl`. |
 | `tests/` | tcltest files, their inputs in `tests/cases/`, and the planted fault patches in `tests/faults/`. |
-| `doc/` | The design review table and the log of design failures. |
+| `doc/` | The design review, the log of design failures, the crossings and the picture of the layout. |
 
 ## Run time
 
-One `readwrite` run at tt, `signoff sim signoff/sram64x4.toml readwrite
---corner tt -j 1`, on the checkerboard with the input window, took 6 min 39 s
-of wall time (6 min 29 s of user time) on one core, while seven other benches
-ran on the other cores. That is 21 s inside the plan's budget of 7 minutes. In
-the CI run named above, ngspice's own account of the tt run is 373 s of
-transient analysis out of 385 s elapsed, so the 64-cycle transient on the
-full netlist dominates and reading the netlist takes about 12 s. The whole CI
-took 838 s for `signoff run`, with `readwrite` and `droop` at five corners
-each the longest runs (about 1,850 s of analysis each, summed over corners).
+Every whole-macro run simulates about 2,600 transistors, 1,728 of them in the
+extracted array, at about 80 ms a time point, and a cycle takes about 240
+points with the tightened truncation test. In the CI run named above the
+`readwrite` runs took 1,165 to 1,361 s of analysis each, `droop` about the
+same, `disturb` and `disturb_droop` about 690 s each, and `sense_offset` about
+11 s a sample, in eight transients of about 1.2 s each (the analysis time
+that ngspice prints covers only the last of them). `signoff run
+signoff/sram64x4.toml` took 3,277 s and the whole CI 3,314 s on 8 cores, past
+the 30 minutes that CI aims at; the bench runs alone sum to about 22,100 s.
+A looser truncation test, device bypass and a shorter offset run were tried
+and not taken, because each moved the sense point or risked an unresolved
+latch (`doc/failures.md`, "CI over its 30 minutes"), so the run time stays
+open in `signoff/pending`.

@@ -196,3 +196,33 @@ layout scripts:
 - The dummy row's ground rail stopped at column 15, so one device reached
   ground only through the substrate, which LVS refused. The rail now crosses
   the corner to the strap.
+
+## CI over its 30 minutes
+
+The clean-clone CI run at the commit "Enter the third review's cases and the
+failures met on the read path and the layout" took 3,314 s on 8 cores. The
+bench runs of `signoff run signoff/sram64x4.toml` summed to about 22,100 s
+(elapsed time of each run, from the CI's table: `readwrite` 6,188 s, `droop`
+6,380 s, `disturb` 3,387 s, `disturb_droop` 3,464 s, `sense_offset` 2,190 s,
+the rest about 540 s), so even a perfect packing on 8 cores takes about
+2,770 s. Three attempts, each a
+run of `readwrite` at ss_cold against the same run at `trtol=1` (1,105 s of
+analysis), compared over all 32 reads:
+
+- A looser truncation test with device bypass: `trtol=2` took 732 s and
+  `trtol=3` 611 s, but put `sae` up to 17 ps and 45 ps late and the split up
+  to 28 mV and 70 mV higher, past the 10 ps that the tightened test holds
+  against a run at `reltol=1e-5`. Not taken.
+- Device bypass alone (`bypass=1` at `trtol=1`): 918 s, 17% less, with `sae`
+  within 5 ps and the split within 10 mV of the plain run. This adds its own
+  error to the sense point and would still leave CI at about 45 minutes. Not
+  taken.
+- `sense_offset` without its re-reading of the circuit at each step, and on
+  a 3 ns window instead of 5 ns. Loading was not the cost: each of the eight
+  transients takes about 1.2 s. The 3 ns window cut the run by a third, but a
+  latch 0.25 mV from its trip point drove `dout` only at 2.46 ns at ss_cold,
+  with about 0.2 ns for each factor e of the input, so a sample whose trip
+  point fell within some 0.02 mV of a search step would not resolve. Not
+  taken.
+
+The run time stays open in `signoff/pending` with its figure.
