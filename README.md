@@ -38,8 +38,8 @@ schematics with estimated wire loads.
 ## Results
 
 The figures below come from one run, `signoff run signoff/sram64x4.toml`
-inside `.ci/run`, in a fresh clone of the commit "Enter the third review's
-cases and the failures met on the read path and the layout". The bit cell
+inside `.ci/run`, in a fresh clone of the commit "Report the current of each
+block and the run time, and record the three attempts at a shorter CI". The bit cell
 and the array (with its replica column and dummy row) are the extracted
 layout, capacitance only; the periphery is its schematic with the estimated
 wire loads of `spice/sram_wireloads.spice`, `spice/sram_decoder.spice` and
@@ -54,7 +54,7 @@ corner runs again with `signoff sim signoff/sram64x4.toml BENCH --corner C`.
 | `read_access` (ns) | readwrite | at most 4, stretch | 1.870 | 2.899 | 1.399 | 2.388 | 2.317 | met |
 | `bitline_split_*` (mV) | readwrite | none, feeds the sense-margin goal | 149.4 | 197.8 | 133.2 | 145.7 | 154.8 | measured |
 | `unselected_wordline` (mV) | readwrite | at most 100 | 38.7 | 23.3 | 51.7 | 33.1 | 28.5 | met |
-| `precharge_after_wordline` (ns) | readwrite | at least 0.1 | 0.263 | 0.438 | 0.185 | 0.373 | 0.321 | met (pch_b at 90% in this run, see below) |
+| `precharge_after_wordline` (ns) | readwrite | at least 0.1 | 0.274 | 0.451 | 0.195 | 0.387 | 0.331 | met |
 | `droop_16_words` (words) | droop | at least 16 | 16 | 16 | 16 | 16 | 16 | met on the extracted array |
 | access under droop (ns) | droop | none | 2.361 | 4.353 | 1.625 | 3.187 | 3.286 | printed, no row |
 | split under droop (mV) | droop | none | 186.7 | 219.0 | 155.2 | 184.6 | 192.2 | printed, no row |
@@ -92,10 +92,9 @@ below the rail of the droop benches, and add make crossings"):
 
 The same run repeated at `reltol=1e-4` gave a total of 118.08 uA, 0.17% less.
 
-In that run `pch_b` was taken as falling at 90% of the supply. On the droop
-benches the drooping rail crossed that level by itself, and the ff_hot runs
-printed -9.6 ns, so the measure now takes 80%; the figures of the table come
-from the readwrite bench, whose rail does not move.
+The precharge margin takes `pch_b` as falling at 80% of the supply. At 90%
+the drooping rail of the droop benches crossed that level by itself, and
+their ff_hot runs printed -9.6 ns.
 
 The offset sigma of 7.9 to 8.8 mV is over the plan's budget of 8 mV at four
 corners. The latch devices were made smaller (1.5/0.3) so that the latch
@@ -238,14 +237,14 @@ column position is `addr[1:0]`.
 ## Run time
 
 Every whole-macro run simulates about 2,600 transistors, 1,728 of them in the
-extracted array, at about 80 ms a time point, and a cycle takes about 240
+extracted array, at about 65 ms a time point, and a cycle takes about 250
 points with the tightened truncation test. In the CI run named above the
-`readwrite` runs took 1,165 to 1,361 s of analysis each, `droop` about the
-same, `disturb` and `disturb_droop` about 690 s each, and `sense_offset` about
-11 s a sample, in eight transients of about 1.2 s each (the analysis time
+`readwrite` and `droop` runs took 1,021 to 1,161 s of analysis each,
+`disturb` and `disturb_droop` 539 to 645 s each, and `sense_offset` about
+10 s a sample, in eight transients of about 1.2 s each (the analysis time
 that ngspice prints covers only the last of them). `signoff run
-signoff/sram64x4.toml` took 3,277 s and the whole CI 3,314 s on 8 cores, past
-the 30 minutes that CI aims at; the bench runs alone sum to about 22,100 s.
+signoff/sram64x4.toml` took 2,861 s and the whole CI 2,892 s on 8 cores, past
+the 30 minutes that CI aims at; the bench runs alone sum to about 19,200 s.
 A looser truncation test, device bypass and a shorter offset run were tried
 and not taken, because each moved the sense point or risked an unresolved
 latch (`doc/failures.md`, "CI over its 30 minutes"), so the run time stays

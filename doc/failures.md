@@ -225,4 +225,7 @@ analysis), compared over all 32 reads:
   point fell within some 0.02 mV of a search step would not resolve. Not
   taken.
 
-The run time stays open in `signoff/pending` with its figure.
+The next clean-clone run, at the commit "Report the current of each block
+and the run time, and record the three attempts at a shorter CI", took
+2,892 s with bench runs summing to about 19,200 s, on the same circuit and
+decks. The run time stays open in `signoff/pending` with that figure.
