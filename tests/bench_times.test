@@ -6,6 +6,12 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root scripts bench_times.tcl]
 set cases [file join $root tests cases bench_times]
+source [file join $root tests case_tree.tcl]
+
+# the case folder NAME as a run folder under build/tests
+proc case_folder {name} {
+    copy_case_tree [file join $::cases $name] [file join $::root build tests bench_times $name]
+}
 
 # run the script and return its exit code and output
 proc bench_times {args} {
@@ -22,23 +28,23 @@ proc bench_times {args} {
 }
 
 test sums-corners {two runs of one bench add up} -body {
-    lassign [bench_times [file join $cases timed]] status output
+    lassign [bench_times [case_folder timed]] status output
     list $status [regexp {sram64x4 +readwrite +2 +30\.8 +34\.0} $output]
 } -result {0 1}
 
 test fault-apart {a run under a planted fault is counted apart} -body {
-    lassign [bench_times [file join $cases timed]] status output
+    lassign [bench_times [case_folder timed]] status output
     list [regexp {sram64x4 +fault short_pullup: standby +1 +3\.0 +4\.0} $output] \
         [regexp {\n\S+ +standby } $output]
 } -result {1 0}
 
 test fault-log-ignored {a fault's sign-off log is not taken for a bench} -body {
-    lassign [bench_times [file join $cases timed]] status output
+    lassign [bench_times [case_folder timed]] status output
     list $status [regexp {faults} $output] [regexp {printed no time} $output]
 } -result {0 0 0}
 
 test untimed-fails {a run that printed no time fails the table} -body {
-    lassign [bench_times [file join $cases untimed]] status output
+    lassign [bench_times [case_folder untimed]] status output
     list $status [regexp {active +1 .*1 runs printed no time} $output]
 } -result {1 1}
 

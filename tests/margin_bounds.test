@@ -7,6 +7,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases margins_300]
 source [file join $root tcl margin_bounds.tcl]
+source [file join $here case_tree.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -28,8 +29,7 @@ proc run_case {name {replace {}} {remove {}}} {
     global root cases
     set folder [file join $root build tests margins_300 $name sf_hot]
     file delete -force [file dirname $folder]
-    file mkdir [file dirname $folder]
-    file copy [file join $cases known sf_hot] $folder
+    copy_case_tree [file join $cases known sf_hot] $folder
     foreach {source target} $replace {
         file copy -force [file join $cases $source] [file join $folder $target]
     }
@@ -176,11 +176,11 @@ test sample-missing-folder {a missing sample folder fails} -body {
 } -returnCodes error -match glob -result {*holds 7 samples*counts 8}
 
 test sample-garbled {a sample figure that is not a number fails} -body {
-    bounds::read_run [run_case garbled_log {post_garbled.log spec/butterfly/sf_hot_vdd_1.62_sample_3/post.log}]
+    bounds::read_run [run_case garbled_log {post_garbled.txt spec/butterfly/sf_hot_vdd_1.62_sample_3/post.log}]
 } -returnCodes error -match glob -result {*sample_3/post.log: read_snm_mv '16.2.4' is not a number}
 
 test sample-repeated {a sample that prints a figure twice fails} -body {
-    bounds::read_run [run_case repeated_log {post_repeated.log spec/butterfly/sf_hot_vdd_1.62_sample_3/post.log}]
+    bounds::read_run [run_case repeated_log {post_repeated.txt spec/butterfly/sf_hot_vdd_1.62_sample_3/post.log}]
 } -returnCodes error -match glob -result {*sample_3/post.log holds 2 lines of read_snm_mv, not one}
 
 test script-garbled {the script exits non-zero on a garbled file} -body {
