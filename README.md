@@ -150,9 +150,11 @@ on ground). The dummy row at the top carries `dwl` across all 16 columns over
 
 You need the SKY130 kit under `$PDK_ROOT`, xschem, Magic, ngspice, Tcl 8.6,
 GNU make and `signoff`, the project's sign-off tool. `signoff` judges the
-project and is not part of it. Its last line is the verdict, and only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that failed is in
-`signoff/pending`.
+project and is not part of it. Its last line is the verdict.
+
+Only SIGNOFF PASS is signed off.
+
+SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -200,7 +202,7 @@ write driver enable `wre`. The write mux opens only in writes.
 In a read, the selected cells discharge one bitline of every column, and the
 sense nodes follow through the read mux. The dummy word line runs across the
 drawn row like any word line and then turns on four replica cells, which pull
-the replica bitline `rbl` down. The dummy word line leads the real ones by
+the replica bitline `rbl` down. The dummy word line rises ahead of the real ones by
 about the delay from `rbl` through the detector and the `sae` driver, so
 `sae` rises soon after the real word line, at a split set by the replica
 cells. `sae` turns the sense latch on and its isolation devices off, the
