@@ -38,7 +38,7 @@ xrow14 lowg2 high3 wl14 vdd vss sram_row_driver
 xrow15 lowg3 high3 wl15 vdd vss sram_row_driver
 
 * dummy word line
-* The same driver as a row, enabled by dwle, which leads wle by about the
+* The same driver as a row, enabled by dwle, which runs ahead of wle by about the
 * delay from the replica bitline to sae, so that sae fires soon after the real
 * word line has risen. It rises in reads only: a write senses nothing, and the
 * dummy row and replica bitline would cost about 5 uA at tt.

@@ -307,8 +307,8 @@ T {Each junction is a diffusion strip 0.29 um long across the full width:
 ad = as = 0.29 W, pd = ps = 2 (W + 0.29).} -700 940 0 0 0.2 0.2 {}
 
 T {MNE1 to MPE4: dummy word-line enable. dwle follows access through four inverters, so that
-the dummy word line leads the real word lines, whose enable wle comes four stages after
-access and passes two more gates in the decoder. The lead stands for the delay from the
+the dummy word line rises ahead of the real word lines, whose enable wle comes four stages after
+access and passes two more gates in the decoder. The head start stands for the delay from the
 replica bitline to sae, so that both are gate delays and track each other.} -460 1000 0 0 0.2 0.2 {}
 N -100 1100 580 1100 {lab=vdd}
 N -100 1300 580 1300 {lab=vss}

@@ -133,8 +133,8 @@ is 1.5/0.3 and 1.5/0.15.
 
 With two pulling replica cells and a strong last stage in the dummy enable
 chain, the split at `sae` ran from 110 mV at ss_cold to 276 mV at ff_hot, with
-16 mV across the latch at ss_cold (three-cycle probes). The lead of the dummy
-word line is a difference of gate delays, which grows faster than the cell
+16 mV across the latch at ss_cold (three-cycle probes). The head start of the
+dummy word line is a difference of gate delays, which grows faster than the cell
 current falls at ss_cold. With four pulling cells and a plain last stage the
 probes gave 188 to 266 mV at the five corners and 63 to 79 mV across the
 latch, at `reltol=1e-4`.
