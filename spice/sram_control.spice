@@ -3,8 +3,9 @@
 * sense enable driver
 * One subcircuit, so that the offset bench drives its sense amplifier from
 * the same stage as the macro. Five inverters in parallel drive four sense
-* amplifiers, four output latches and the line across the columns, about
-* 75 fF.
+* amplifiers, four output latches and the line across the columns: 72 fF,
+* from the charge that the driver gives sae in a rising edge of the offset
+* bench at tt.
 .subckt sram_sense_driver sae_n sae vdd vss
 xsae0 sae_n sae vdd vss sram_inv
 xsae1 sae_n sae vdd vss sram_inv
