@@ -77,8 +77,8 @@ sigma). All three are met.
 
 The active current by block, from one run of `make active_blocks` at tt (the
 same stimulus on a copy of the top netlist with a supply for each block,
-extracted array, run at the commit "Take pch_b falling at 80% of the supply,
-below the rail of the droop benches, and add make crossings"):
+extracted array, run at the commit "Run make active_blocks twice in one loop
+with no reset between, which had dropped the tolerance of the second run"):
 
 | Block | Current (uA) |
 |---|---|
@@ -90,7 +90,7 @@ below the rail of the droop benches, and add make crossings"):
 | array with replica column and dummy row | 0.01 |
 | total | 118.28 |
 
-The same run repeated at `reltol=1e-4` gave a total of 118.08 uA, 0.17% less.
+The same run repeated at `reltol=1e-4` gave a total of 117.75 uA, 0.45% less.
 
 The precharge margin takes `pch_b` as falling at 80% of the supply. At 90%
 the drooping rail of the droop benches crossed that level by itself, and

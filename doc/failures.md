@@ -229,3 +229,15 @@ The next clean-clone run, at the commit "Report the current of each block
 and the run time, and record the three attempts at a shorter CI", took
 2,892 s with bench runs summing to about 19,200 s, on the same circuit and
 decks. The run time stays open in `signoff/pending` with that figure.
+
+## A reset dropped the tolerance of the per-block run
+
+`make active_blocks` ran its second pass after a `reset` in the control
+block, and both passes printed 118.08 uA. Single runs of the same deck at tt
+gave 118.24 uA plain, 118.03 uA after a `reset`, 117.74 uA at `reltol=1e-4`,
+and 118.03 uA at `reltol=1e-4` set before a `reset`: the `reset` reads the
+circuit again and drops the options set in the control block, so the second
+pass was never at the tighter tolerance. The deck now runs both passes with
+no `reset` between them, and gives 118.28 uA and 117.75 uA (-0.45%).
+`sense_offset` still resets at each step of its search, but sets no option
+that a reset could drop.
