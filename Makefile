@@ -5,12 +5,15 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 STIMULUS := benches/checkerboard.spice benches/alternate.spice benches/disturb.spice benches/disturb_ic.spice
 GENERATED := spice/sram_array.spice spice/sram_array_ic.spice $(STIMULUS)
+RTL := rtl/march_c.sv rtl/sram64x4_bist.sv
+COSIM_VVP := build/march_cosim/sram64x4_bist.vvp
 
-.PHONY: all netlists generated test readwrite off_current margins_300 active_blocks crossings layout layout_png clean
+.PHONY: all netlists generated test readwrite off_current margins_300 active_blocks crossings layout layout_png \
+  march_cosim march_cosim_forced clean
 
 all: netlists readwrite
 
-netlists: $(NETLISTS) $(GENERATED)
+netlists: $(NETLISTS) $(GENERATED) $(COSIM_VVP)
 
 generated: $(GENERATED)
 
@@ -46,6 +49,16 @@ spice/sram_array.spice spice/sram_array_ic.spice &: scripts/sram_array.tcl
 $(STIMULUS) &: scripts/stimulus.tcl tcl/pattern.tcl benches/pattern.txt
 	tclsh scripts/stimulus.tcl benches/pattern.txt benches
 
+# compile the self-test wrapper for the d_cosim bench
+# The bench runs eight words, so that two rows and all four column positions
+# are tested in a transient of about 84 cycles.
+$(COSIM_VVP): $(RTL)
+	@mkdir -p build/march_cosim
+	@command -v iverilog >/dev/null || { echo "error: iverilog is not installed"; exit 1; }
+	@echo "iverilog sram64x4_bist, WORDS = 8"
+	@iverilog -g2012 -Wall -P sram64x4_bist.WORDS=8 -s sram64x4_bist -o $@ $(RTL) > build/march_cosim/iverilog.log 2>&1 \
+	  || { cat build/march_cosim/iverilog.log; rm -f $@; exit 1; }
+
 # draw the array and its cells in Magic
 # Magic reads its commands from the script, so stdin is closed to make a
 # script error end the run instead of waiting at a prompt.
@@ -80,6 +93,15 @@ layout_png: build/layout/sram_array.gds
 
 readwrite: netlists
 	signoff sim signoff/sram64x4.toml readwrite --corner tt
+
+# March C- on the macro with the controller in d_cosim
+march_cosim: netlists layout
+	signoff sim signoff/sram64x4.toml march_cosim --corner tt -j 1 --out build/march_cosim/run
+
+# the same March with one cell shorted to the supply, which must fail
+# CI does not run this; doc/march_cosim.md records a run.
+march_cosim_forced: netlists layout
+	signoff sim signoff/sram64x4.toml march_cosim_forced --corner tt -j 1 --out build/march_cosim/forced
 
 # off current of single devices at ff_hot, the figures the sizing comments quote
 off_current:
