@@ -59,10 +59,12 @@ save v(vdd) v(bist_done) v(bist_fail)
 tran 0.5n 1670n
 
 * pass only on done with fail never raised
+* The comparisons are written gt and lt, because the control language
+* takes > as a redirection to a file.
 meas tran supply FIND v(vdd) AT=1668n
 meas tran done_end FIND v(bist_done) AT=1668n
 meas tran fail_max MAX v(bist_fail) FROM=12n TO=1670n
-let passed = (done_end > supply / 2) * (fail_max < supply / 2)
+let passed = (done_end gt supply / 2) * (fail_max lt supply / 2)
 print passed
 rusage time totalcputime
 .endc

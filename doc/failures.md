@@ -241,3 +241,12 @@ pass was never at the tighter tolerance. The deck now runs both passes with
 no `reset` between them, and gives 118.28 uA and 117.75 uA (-0.45%).
 `sense_offset` still resets at each step of its search, but sets no option
 that a reset could drop.
+
+## The March in d_cosim printed passed = 0 on a clean run
+
+The first run of `march_cosim` at tt (extracted array, schematic periphery)
+ended with `bist_done` at 1.8 V and `bist_fail` never above 0 V, yet printed
+`passed = 0` and left a file named `supply` in its run folder. The deck had
+formed the verdict with `let passed = (done_end > supply / 2) * ...`, and
+the ngspice control language read each `>` as a redirection of the output
+to a file. The deck now compares with `gt` and `lt`.
