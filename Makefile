@@ -6,7 +6,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 STIMULUS := benches/checkerboard.spice benches/alternate.spice benches/disturb.spice benches/disturb_ic.spice
 GENERATED := spice/sram_array.spice spice/sram_array_ic.spice $(STIMULUS)
 
-.PHONY: all netlists generated test readwrite off_current margins_300 active_blocks crossings layout layout_png clean
+.PHONY: all netlists generated test readwrite off_current margins_300 active_blocks crossings model_params model_aliases layout layout_png clean
 
 all: netlists readwrite
 
@@ -145,6 +145,26 @@ crossings: netlists layout
 	 wait $$slow || status=1; wait $$fast || status=1; \
 	 cat build/crossings/readwrite_slow.log build/crossings/readwrite_fast.log; \
 	 exit $$status
+
+# parameters of the timed model at the five corners
+# The model bench runs two corners at a time, one core each, and each
+# corner's parameter file is copied into model/params/, where the self-test
+# bench, the timing flow and the datasheet read it.
+MODEL_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
+
+model_params: netlists layout
+	signoff sim signoff/sram64x4.toml model -j 2 --out build/model_params
+	@mkdir -p model/params
+	@for corner in $(MODEL_CORNERS); do \
+	  source=build/model_params/spec/model/$$corner/$$corner.txt; \
+	  test -f $$source || { echo "error: the model bench wrote no $$source"; exit 1; }; \
+	  cp $$source model/params/$$corner.txt; \
+	  echo "model_params: wrote model/params/$$corner.txt"; \
+	done
+
+# address aliases that the benches' word list catches on the model
+model_aliases:
+	tclsh scripts/model_aliases.tcl benches/pattern.txt model/params/tt.txt build/model_aliases
 
 test: netlists
 	tclsh tests/all.tcl

@@ -1,0 +1,285 @@
+# sram64x4 model bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl readwrite.tcl]
+source [file join $root tcl model.tcl]
+
+proc fail {message} {
+    puts stderr "model_bench: error: $message"
+    exit 1
+}
+
+proc progress {message} {
+    puts "model_bench: $message"
+    flush stdout
+}
+
+# read the run's settings
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_PROCESS} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set; run this through signoff"
+    }
+}
+set run_dir $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+set vdd $env(SIGNOFF_VDD)
+if {![string is double -strict $vdd] || $vdd <= 0} {
+    fail "SIGNOFF_VDD '$vdd' is not a supply voltage"
+}
+foreach path [list $run_dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
+    if {![file exists $path]} {
+        fail "'$path' does not exist"
+    }
+}
+foreach tool {ngspice iverilog vvp} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on the PATH"
+    }
+}
+cd $run_dir
+progress "corner $corner ($env(SIGNOFF_PROCESS), $vdd V, $env(SIGNOFF_TEMP) C) in $run_dir"
+
+# ngspice settings of every run
+# One thread a run, and the compatibility mode that the kit's models need.
+set init_dir [file join $run_dir spiceinit]
+file mkdir $init_dir
+set channel [open [file join $init_dir .spiceinit] w]
+puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
+close $channel
+set env(SPICE_USERINIT_DIR) $init_dir
+
+set spice_seconds 0.0
+
+# write a deck from a bench template
+# The template's title stays first, the header and the cells follow it, and
+# each relative .include is taken from benches/ or, for a generated file,
+# from the run folder.
+proc compose {template deck header {generated {}}} {
+    global root run_dir env
+    set path [file join $root benches $template]
+    if {![file readable $path]} {
+        fail "cannot read bench template $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set title [lindex $lines 0]
+    if {[string trim $title] eq "" || [string index $title 0] eq "."} {
+        fail "$path does not begin with a title line"
+    }
+    set text [list $title ".include $header" ".include $env(SIGNOFF_NETLIST)"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> name] && [file pathtype $name] eq "relative"} {
+            if {$name in $generated} {
+                set included [file join $run_dir $name]
+            } else {
+                set included [file normalize [file join $root benches $name]]
+            }
+            if {![file readable $included]} {
+                fail "$template includes '$name', which is not at $included"
+            }
+            set line ".include $included"
+        }
+        lappend text $line
+    }
+    set channel [open [file join $run_dir $deck] w]
+    puts $channel [join $text "\n"]
+    close $channel
+}
+
+# run one deck and return its log
+proc run_spice {deck} {
+    global run_dir spice_seconds
+    set log [file rootname $deck].log
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$status != 0} {
+        fail "ngspice failed on $deck, see [file join $run_dir $log]: $message"
+    }
+    if {[string match -nocase "*redefinition of .subckt*" $text]} {
+        fail "$log holds 'redefinition of .subckt', so a cell's drawn copy may have been dropped"
+    }
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*error\b} $line] || [regexp {simulation\(s\) aborted|doAnalyses:} $line]} {
+            fail "$log: $line"
+        }
+    }
+    if {![regexp {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
+        fail "$log has no run time, so ngspice did not reach the end of its control block"
+    }
+    set spice_seconds [expr {$spice_seconds + $seconds}]
+    return $text
+}
+
+# fetch a printed figure from a log
+proc figure {text name deck} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+        fail "$deck printed no figure $name"
+    }
+    return $value
+}
+
+# read path: clk to wle, wle to sae, split at sae
+progress "read path run (one read, drawn array)"
+model::write_path_ic [file join $root spice sram_array_ic.spice] [file join $run_dir model_path_ic.spice] 41 5
+compose model_path.sp model_path.sp $env(SIGNOFF_HEADER) {model_path_ic.spice}
+set log [run_spice model_path.sp]
+set clk_to_wle_ns [figure $log clk_to_wle_ns model_path.sp]
+set wle_to_sae_ns [figure $log wle_to_sae_ns model_path.sp]
+set split_mv [figure $log split_mv model_path.sp]
+progress [format "clk to wle %.3f ns, wle to sae %.3f ns, split %.1f mV" $clk_to_wle_ns $wle_to_sae_ns $split_mv]
+if {$clk_to_wle_ns <= 0 || $wle_to_sae_ns <= 0} {
+    fail "the read path run gave a segment of zero or less"
+}
+
+# sense enable to data out, the bitlines split as at sae
+# A split below 1 mV is taken as 1 mV, so that the sense run still resolves;
+# the model then rejects the read on its split anyway.
+progress "sense run at the measured split"
+compose model_sense.sp model_sense.sp $env(SIGNOFF_HEADER)
+set sense_split [expr {max($split_mv, 1.0)}]
+set channel [open model_sense.sp r]
+set text [read $channel]
+close $channel
+if {![regsub -line {^\.param split_mv=.*$} $text ".param split_mv=$sense_split" text]} {
+    fail "model_sense.sp has no split_mv parameter"
+}
+set channel [open model_sense.sp w]
+puts -nonewline $channel $text
+close $channel
+set log [run_spice model_sense.sp]
+set sae_to_dout_rise_ns [figure $log sae_to_dout_rise_ns model_sense.sp]
+set sae_to_dout_fall_ns [figure $log sae_to_dout_fall_ns model_sense.sp]
+set sae_to_dout_ns [expr {max($sae_to_dout_rise_ns, $sae_to_dout_fall_ns)}]
+progress [format "sae to dout %.3f ns rising, %.3f ns falling" $sae_to_dout_rise_ns $sae_to_dout_fall_ns]
+
+# standby current after a known write
+progress "standby run"
+compose model_standby.sp model_standby.sp $env(SIGNOFF_HEADER)
+set log [run_spice model_standby.sp]
+set standby_ua [figure $log standby_ua model_standby.sp]
+progress [format "standby %.4f uA" $standby_ua]
+
+# the read of at most four cycles
+# Write 5 to address 41 and read it, then write 10 to address 54 and read
+# it, so that every bit of dout moves in the second read.
+set operations {{0 w 41 5} {1 r 41 5} {2 w 54 10} {3 r 54 10}}
+set end_ns [pattern::edge_ns [llength $operations]]
+model::write_events [file join $run_dir model_events.txt] $operations $end_ns
+model::write_spice_stimulus [file join $run_dir model_stimulus.spice] $operations
+
+# the same cycles on the whole macro
+progress "the same read on the whole macro (drawn array, schematic periphery)"
+compose model_macro.sp model_macro.sp $env(SIGNOFF_HEADER) {model_stimulus.spice}
+run_spice model_macro.sp
+if {[catch {
+    set table [waveform::load [file join $run_dir model_macro.dat]]
+    set macro [readwrite::analyze $table $operations $vdd]
+} message]} {
+    fail $message
+}
+foreach line [dict get $macro messages] {
+    progress "transistors: $line"
+}
+if {[dict get $macro reads_ok] != [dict get $macro reads]} {
+    fail "the transistors read [dict get $macro reads_ok] of [dict get $macro reads] words right"
+}
+if {![dict exists $macro access_ns]} {
+    fail "no access time on transistors, [dict get $macro access_failures] output edges never came"
+}
+set transistor_access_ns [dict get $macro access_ns]
+
+# sense-amplifier offset, 40 fixed-seed mismatch samples
+# The header holds the kit's mismatch switch at 0 and one seed. Each sample
+# gets a copy with the switch at 1 and its own seed, because a second
+# .option seed after the header is ignored.
+set channel [open $env(SIGNOFF_HEADER) r]
+set header [read $channel]
+close $channel
+if {[regsub -all -line {^\.param MC_MM_SWITCH=0\s*$} $header ".param MC_MM_SWITCH=1" header] != 1} {
+    fail "$env(SIGNOFF_HEADER) does not set MC_MM_SWITCH=0 exactly once"
+}
+if {[llength [regexp -all -inline -line {^\.option seed=\d+\s*$} $header]] != 1} {
+    fail "$env(SIGNOFF_HEADER) does not set one .option seed"
+}
+set samples 40
+set offsets {}
+for {set seed 1} {$seed <= $samples} {incr seed} {
+    set sample_header [file join $run_dir offset_header_$seed.spice]
+    set channel [open $sample_header w]
+    puts -nonewline $channel [regsub -line {^\.option seed=\d+\s*$} $header ".option seed=$seed"]
+    close $channel
+    compose sense_offset.sp offset_$seed.sp $sample_header
+    set log [run_spice offset_$seed.sp]
+    set offset [figure $log offset_mv offset_$seed.sp]
+    lappend offsets $offset
+    progress "offset sample $seed of $samples: $offset mV"
+}
+set offset_sigma_mv [model::sigma $offsets]
+set distinct [llength [lsort -unique -real $offsets]]
+progress [format "offset sigma %.2f mV over %d samples, %d distinct, from %.2f to %.2f mV" \
+    $offset_sigma_mv $samples $distinct [tcl::mathfunc::min {*}$offsets] [tcl::mathfunc::max {*}$offsets]]
+if {$distinct < $samples / 4} {
+    fail "only $distinct of $samples offset samples differ, so mismatch did not take effect"
+}
+
+# write the parameter file of the corner
+# It takes the corner's name only once the transistors have read right.
+set parameters [file join $run_dir model_params.txt]
+set channel [open $parameters w]
+puts $channel "# sram64x4 model parameters, written by scripts/model_bench.tcl at $corner"
+puts $channel "# Generated by the model bench of signoff/sram64x4.toml (make model_params). Do not edit by hand."
+puts $channel "# $env(SIGNOFF_PROCESS), $vdd V, $env(SIGNOFF_TEMP) C; drawn array extracted, periphery from its schematics."
+puts $channel "corner $corner"
+puts $channel [format "clk_to_wle_ns %.4f" $clk_to_wle_ns]
+puts $channel [format "wle_to_sae_ns %.4f" $wle_to_sae_ns]
+puts $channel [format "sae_to_dout_ns %.4f" $sae_to_dout_ns]
+puts $channel [format "split_mv %.2f" $split_mv]
+puts $channel [format "offset_sigma_mv %.3f" $offset_sigma_mv]
+puts $channel [format "standby_ua %.5f" $standby_ua]
+close $channel
+progress "wrote $parameters"
+
+# the model in Icarus
+progress "model read in Icarus"
+set sources [list [file join $root model sram64x4.sv] [file join $root benches model_events.sv]]
+if {[catch {exec iverilog -g2012 -o model_events.vvp {*}$sources 2>@1} message]} {
+    fail "iverilog failed: $message"
+}
+if {[catch {exec vvp -n model_events.vvp +sram64x4_params=$parameters +events=model_events.txt > model_events.log 2>@1} message]} {
+    fail "vvp failed, see [file join $run_dir model_events.log]: $message"
+}
+set channel [open model_events.log r]
+set text [read $channel]
+close $channel
+if {[regexp -line {^(FATAL|ERROR|VVP ERROR).*$} $text line]} {
+    fail "model_events.log: $line"
+}
+set model_read [model::read_access [model::dout_events $text] $operations]
+foreach line [dict get $model_read messages] {
+    progress "model: $line"
+}
+
+# print the figures
+puts [format "clk_to_wle_ns = %.4f" $clk_to_wle_ns]
+puts [format "wle_to_sae_ns = %.4f" $wle_to_sae_ns]
+puts [format "sae_to_dout_ns = %.4f" $sae_to_dout_ns]
+puts [format "split_mv = %.2f" $split_mv]
+puts [format "offset_sigma_mv = %.3f" $offset_sigma_mv]
+puts [format "split_needed_mv = %.2f" [expr {6.4 * $offset_sigma_mv + 30.0}]]
+puts [format "standby_ua = %.5f" $standby_ua]
+puts [format "transistor_access_ns = %.4f" $transistor_access_ns]
+if {[dict get $model_read unknown]} {
+    progress "the model's read came out unknown or wrong, so the error is printed as 1000 %, which fails the row"
+    puts "access_error_pct = 1000"
+} else {
+    set model_access_ns [dict get $model_read access_ns]
+    puts [format "model_access_ns = %.4f" $model_access_ns]
+    puts [format "access_error_pct = %.2f" \
+        [expr {abs($model_access_ns - $transistor_access_ns) / $transistor_access_ns * 100.0}]]
+}
+puts [format "spice_s = %.1f" $spice_seconds]
+file copy -force $parameters [file join $run_dir $corner.txt]
+progress "wrote [file join $run_dir $corner.txt]"
