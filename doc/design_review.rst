@@ -26,7 +26,7 @@ First review
      - serious
      - A model that sums decode, word line to split and sense to output, but leaves out the clock and register path, reads 2.5 ns against 3.0 ns on transistors at ss_cold (17% error).
      - The model's read is the sum of clk to ``wle``, ``wle`` to ``sae`` through the replica column, and ``sae`` to ``dout`` into 10 fF. The split at ``sae`` is the model's validity condition.
-     - ``model`` bench at the five corners and a model unit test (model not built yet, listed in ``signoff/pending``).
+     - ``model`` bench at the five corners (row ``model_access_agreement``, ``make model_params``), and tests ``model-sum-1`` to ``model-sum-5`` with known segment times.
    * - R2
      - serious
      - If the inverse pass is read in ascending order, the last read of the first pass and the first of the inverse pass both give ``1010``, so ``dout`` has no edge and the access measure fails.
@@ -36,7 +36,7 @@ First review
      - serious
      - With one word a row and data set by row parity, a column select that ignores ``addr[1]`` or a predecoder that ignores ``addr[4]`` passes, because the word is written and read through the same wrong cell.
      - Rows 2k and 2k+1 share a column position (``benches/pattern.txt``), so dropping ``addr[2]`` makes two words of different data collide on one cell. Aliases of the other address bits cannot be caught by a row-parity checkerboard and are left to ``march_cosim``, which uses two rows by four positions.
-     - A model-level alias test (model not built yet, listed).
+     - ``make model_aliases`` and test ``model-aliases-1``: the checkerboard catches ``addr[2]`` tied either way and misses the other ten aliases, as listed in the README.
    * - R4
      - serious
      - Transparent-low input latches open at the falling edge, while the word line is still falling, so a short word-line pulse can copy one row into the next.
@@ -51,7 +51,7 @@ First review
      - serious
      - A slip planted in the bit-cell schematic stops reaching any simulation once the cell is drawn, kind ``models`` has no DRC or LVS, and a fault cannot name a goal.
      - Circuit faults go into periphery blocks that stay schematic. The layout fault goes into the configuration of the drawn array. The model fault is a replica slip caught by the model's agreement row.
-     - ``signoff run`` reports each ``[[fault]]`` caught. The periphery fault is planted now. The model, layout and logic faults come with their parts (listed).
+     - ``signoff run`` reports each ``[[fault]]`` caught. The periphery fault, the layout fault (in ``signoff/sram_array.toml``) and the model fault (``tests/faults/sense_enable_from_dummy_wordline.patch``) are planted. The logic fault comes with the self-test bench (listed).
    * - R7
      - serious
      - A March element run in the wrong address order passes on a memory that is fault-free or has only stuck-at faults.

@@ -190,6 +190,10 @@ if {![dict exists $macro access_ns]} {
     fail "no access time on transistors, [dict get $macro access_failures] output edges never came"
 }
 set transistor_access_ns [dict get $macro access_ns]
+if {![dict exists $macro split_mv]} {
+    fail "no split at sae on transistors, sense enable missed [dict get $macro sense_failures] reads"
+}
+set transistor_split_mv [dict get $macro split_mv]
 
 # sense-amplifier offset, 40 fixed-seed mismatch samples
 # The header holds the kit's mismatch switch at 0 and one seed. Each sample
@@ -271,6 +275,7 @@ puts [format "offset_sigma_mv = %.3f" $offset_sigma_mv]
 puts [format "split_needed_mv = %.2f" [expr {6.4 * $offset_sigma_mv + 30.0}]]
 puts [format "standby_ua = %.5f" $standby_ua]
 puts [format "transistor_access_ns = %.4f" $transistor_access_ns]
+puts [format "transistor_split_mv = %.2f" $transistor_split_mv]
 if {[dict get $model_read unknown]} {
     progress "the model's read came out unknown or wrong, so the error is printed as 1000 %, which fails the row"
     puts "access_error_pct = 1000"
