@@ -36,7 +36,7 @@ First review
      - serious
      - With one word a row and data set by row parity, a column select that ignores ``addr[1]`` or a predecoder that ignores ``addr[4]`` passes, because the word is written and read through the same wrong cell.
      - Rows 2k and 2k+1 share a column position (``benches/pattern.txt``), so dropping ``addr[2]`` makes two words of different data collide on one cell. Aliases of the other address bits cannot be caught by a row-parity checkerboard and are left to ``march_cosim``, which uses two rows by four positions.
-     - ``make model_aliases`` and test ``model-aliases-1``: the checkerboard catches ``addr[2]`` tied either way and misses the other ten aliases, as listed in the README.
+     - ``make model_aliases`` and test ``model-aliases-1``: the checkerboard catches ``addr[2]`` tied either way and misses the other ten, each printed with its reason.
    * - R4
      - serious
      - Transparent-low input latches open at the falling edge, while the word line is still falling, so a short word-line pulse can copy one row into the next.
