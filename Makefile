@@ -6,7 +6,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 STIMULUS := benches/checkerboard.spice benches/alternate.spice benches/disturb.spice benches/disturb_ic.spice
 GENERATED := spice/sram_array.spice spice/sram_array_ic.spice $(STIMULUS)
 
-.PHONY: all netlists generated test readwrite off_current margins_300 active_blocks crossings layout layout_png clean
+.PHONY: all netlists generated test readwrite off_current margins_300 active_blocks crossings layout layout_png bist_flow plots clean
 
 all: netlists readwrite
 
@@ -145,6 +145,13 @@ crossings: netlists layout
 	 wait $$slow || status=1; wait $$fast || status=1; \
 	 cat build/crossings/readwrite_slow.log build/crossings/readwrite_fast.log; \
 	 exit $$status
+
+# self-test logic through OpenROAD, with the model's access times
+# MODEL_PARAMS can name another folder of parameter files.
+MODEL_PARAMS := model/params
+
+bist_flow:
+	tclsh scripts/bist_flow.tcl -params $(MODEL_PARAMS)
 
 test: netlists
 	tclsh tests/all.tcl
