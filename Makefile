@@ -6,7 +6,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 STIMULUS := benches/checkerboard.spice benches/alternate.spice benches/disturb.spice benches/disturb_ic.spice
 GENERATED := spice/sram_array.spice spice/sram_array_ic.spice $(STIMULUS)
 
-.PHONY: all netlists generated test readwrite off_current margins_300 active_blocks crossings layout layout_png bist_flow plots clean
+.PHONY: all netlists generated test readwrite off_current margins_300 active_blocks crossings layout layout_png bist_flow plots plot_runs plot_pictures clean
 
 all: netlists readwrite
 
@@ -152,6 +152,40 @@ MODEL_PARAMS := model/params
 
 bist_flow:
 	tclsh scripts/bist_flow.tcl -params $(MODEL_PARAMS)
+
+# datasheet plots
+# The readwrite run at ss_cold takes about 20 minutes on one core, so it runs
+# beside the two butterfly runs, and at most two runs go at once.
+PLOTS := build/plots
+PLOT_PYTHON := $(PLOTS)/venv/bin/python
+MATPLOTLIB := matplotlib==3.11.2
+
+plots: plot_runs plot_pictures
+
+plot_runs: netlists layout
+	@mkdir -p $(PLOTS)
+	@git log -1 --format='%h %cs %s' > $(PLOTS)/commit.txt
+	@git status --porcelain --untracked-files=no | grep -q . && echo "with uncommitted changes" >> $(PLOTS)/commit.txt || true
+	@echo "plots: readwrite at ss_cold in the background, log in $(PLOTS)/readwrite_ss_cold.log"
+	@signoff sim signoff/sram64x4.toml readwrite --corner ss_cold -j 1 \
+	  --out $(PLOTS)/readwrite_ss_cold > $(PLOTS)/readwrite_ss_cold.log 2>&1 & readwrite=$$!; \
+	 status=0; \
+	 echo "plots: butterfly at sf_hot, nominal"; \
+	 signoff sim signoff/sram64x4.toml butterfly --corner sf_hot --samples 0 -j 1 \
+	   --out $(PLOTS)/butterfly_sf_hot || status=1; \
+	 echo "plots: butterfly at sf_hot, 300 samples"; \
+	 signoff sim signoff/sram64x4.toml butterfly --corner sf_hot --samples 300 -j 1 \
+	   --out $(PLOTS)/butterfly_300_sf_hot || status=1; \
+	 wait $$readwrite || status=1; \
+	 tail -n 12 $(PLOTS)/readwrite_ss_cold.log; \
+	 exit $$status
+
+plot_pictures: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) scripts/datasheet_plots.py $(PLOTS) doc
+
+$(PLOT_PYTHON):
+	python3 -m venv $(PLOTS)/venv
+	$(PLOTS)/venv/bin/pip install --quiet $(MATPLOTLIB)
 
 test: netlists
 	tclsh tests/all.tcl
