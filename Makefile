@@ -164,8 +164,8 @@ plots: plot_runs plot_pictures
 
 plot_runs: netlists layout
 	@mkdir -p $(PLOTS)
-	@git log -1 --format='%h %cs %s' > $(PLOTS)/commit.txt
-	@git status --porcelain --untracked-files=no | grep -q . && echo "with uncommitted changes" >> $(PLOTS)/commit.txt || true
+	@git log -1 --format='commit %h %cs %s' > $(PLOTS)/runs.log
+	@git status --porcelain --untracked-files=no | grep -q . && echo "with uncommitted changes" >> $(PLOTS)/runs.log || true
 	@echo "plots: readwrite at ss_cold in the background, log in $(PLOTS)/readwrite_ss_cold.log"
 	@signoff sim signoff/sram64x4.toml readwrite --corner ss_cold -j 1 \
 	  --out $(PLOTS)/readwrite_ss_cold > $(PLOTS)/readwrite_ss_cold.log 2>&1 & readwrite=$$!; \
