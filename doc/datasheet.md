@@ -1,0 +1,250 @@
+# sram64x4 datasheet
+
+sram64x4 is a 64-word by 4-bit single-port static RAM hard macro on SKY130
+for a microcontroller's scratchpad. It takes the place of a flip-flop register
+file and runs from the CPU logic's own rail at a 50 MHz clock. The 256 bit
+cells form a 16 by 16 array of 6T cells drawn under the ordinary logic rules,
+with a replica column that times the sense amplifiers. The periphery holds a
+static row decoder, PMOS precharge, a 4:1 column mux with write drivers and
+latch sense amplifiers. A March C- self-test controller, `sram64x4_bist`,
+sits beside the macro behind a test-mode pin, so that a production tester can
+check every cell without scan.
+
+The macro holds no feedback amplifier and no self-biased block, so no
+stability or start-up run applies to it.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| `clk` | in | The rising edge registers the inputs and starts the access. The low phase precharges. |
+| `cen` | in | Chip enable, active low. |
+| `wen` | in | Write enable, active low. |
+| `addr0` to `addr5` | in | Word address. `addr5` to `addr2` select the row, `addr1` and `addr0` the column position. |
+| `din0` to `din3` | in | Write data. |
+| `dout0` to `dout3` | out | Read data, held until the next read. Writes and disabled cycles leave it unchanged. |
+| `vdd`, `vss` | supply | 1.8 V rail shared with the CPU logic. |
+
+## Operating conditions
+
+| Item | Minimum | Nominal | Maximum |
+|---|---|---|---|
+| Supply `vdd` | 1.62 V | 1.8 V | 1.98 V |
+| Temperature | -40 C | 25 C | 85 C |
+| Clock | | 50 MHz | 50 MHz |
+
+Every figure below was simulated at the five corners of the sign-off, which
+pair each process corner with one end of the supply and temperature ranges.
+`doc/crossings.md` records the runs at the combinations that the corners
+leave out.
+
+| Corner | Process | Supply | Temperature | Wiring |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 25 C | nominal |
+| ss_cold | slow | 1.62 V | -40 C | high R and C |
+| ff_hot | fast | 1.98 V | 85 C | low R and C |
+| sf_hot | slow n, fast p | 1.62 V | 85 C | nominal |
+| fs_cold | fast n, slow p | 1.62 V | -40 C | nominal |
+
+## Operation
+
+The high phase of the clock is the access and the low phase is the
+precharge. At the rising edge the macro registers `cen`, `wen`, `addr` and
+`din`. In a read the selected word line rises, the selected cells pull one
+bitline of each column down, and the sense amplifiers fire when the replica
+column shows that the bitline split is large enough. The output latches then
+drive `dout`, which holds its value until the next read. In a write the
+write drivers pull one bitline of the selected column low while the word line
+is up for the whole high phase. A disabled cycle (`cen` high) raises no word
+line, fires no sense amplifier and keeps the bitlines precharged.
+
+Data 1 is stored as `q` high. Bit b is held in columns 4b to 4b+3, and
+`addr[1:0]` selects the column within each group.
+
+## Timing
+
+Every input must be stable from 0.5 ns before to 0.5 ns after the rising
+edge of `clk`, at every corner. The `readwrite`, `droop` and `disturb`
+benches hold each input at its level only inside that window, so their
+results also show that the window is enough.
+
+The access time runs from the rising clock edge to `dout`, over the slowest
+read of the checkerboard pattern (16 words covering every row and column
+position, written and read, then inverted). The transistor figures come from
+the `readwrite` bench on the extracted array with the periphery on its
+schematic, in the sign-off run named in the last section. The model column
+is the sum of the three segments in the model's parameter files.
+
+| Corner | Access on transistors (ns) | Access in the model (ns) | Model error (%) |
+|---|---|---|---|
+| tt | 1.870 | | |
+| ss_cold | 2.899 | | |
+| ff_hot | 1.399 | | |
+| sf_hot | 2.388 | | |
+| fs_cold | 2.317 | | |
+
+The specification allows at most 4 ns at the worst corner as a stretch goal,
+and the hard limit is half the period. With a 180 mV supply droop at every
+word-line rise (the `droop` bench) the access grows to 4.353 ns at ss_cold and
+every word still reads back right.
+
+![One read at ss_cold](read_cycle_ss_cold.png)
+
+The plot shows the second read of the checkerboard at ss_cold: the word line
+of row 1, the sense amplifier inputs of bit 0 (`sbl0`, `sblb0`), the sense
+enable `sae` and `dout0`. The dotted line marks `sae` rising.
+
+## Supply current
+
+The currents are those of the macro alone. The self-test logic is not
+included.
+
+| Item | Condition | Figure | Limit |
+|---|---|---|---|
+| Standby | ff_hot, chip disabled, clock stopped, the higher of its two levels | 0.0896 uA | at most 2 uA |
+| Standby | ff_hot, clock stopped high | 0.0896 uA | at most 2 uA |
+| `dout` drift in standby | ff_hot, 20 us at either clock level | 0.0000025 mV | at most 50 mV |
+| Active | tt, reads and writes alternating at 50 MHz, every address and data pin moving each cycle | 118.27 uA | at most 150 uA |
+
+Of the active current, the control block draws 56.16 uA, precharge 27.11 uA,
+the decoder 21.05 uA, the sense amplifiers and output latches 9.44 uA, the
+column mux and write drivers 4.51 uA and the array 0.01 uA (`make
+active_blocks` at tt).
+
+## Noise margins
+
+The read static noise margin is the smaller square inscribed in the two
+lobes of the read butterfly, with both bitlines high. The write margin is the
+largest square in the single lobe of the write butterfly. Both are taken on
+the extracted bit cell at 1.62 V.
+
+![Read and write butterflies at sf_hot](butterfly_sf_hot.png)
+
+sf_hot is the worst corner for the read margin. The plot shows the cell
+without mismatch there, with a read SNM of 322.3 mV and a write margin of
+697.6 mV.
+
+Over 40 fixed-seed mismatch samples at each corner:
+
+| Corner | Read SNM mean (mV) | Sigma (mV) | Write margin mean (mV) | Sigma (mV) | Bitline split at `sae` (mV) | Sense offset sigma (mV) |
+|---|---|---|---|---|---|---|
+| tt | 374.5 | 5.41 | 703.7 | 7.58 | 149.4 | 8.55 |
+| ss_cold | 396.6 | 5.62 | 712.4 | 7.85 | 197.8 | 8.62 |
+| ff_hot | 346.8 | 5.38 | 695.7 | 7.36 | 133.2 | 7.90 |
+| sf_hot | 316.6 | 5.48 | 697.4 | 7.43 | 145.7 | 8.35 |
+| fs_cold | 426.6 | 5.49 | 706.9 | 7.63 | 154.8 | 8.76 |
+
+The design goals take the mean less 6.4 sigma at the worst corner. The
+sense margin is the bitline split less 6.4 times the offset sigma.
+
+| Goal | Worst corner | Figure | Required |
+|---|---|---|---|
+| Read SNM, mean - 6.4 sigma | sf_hot | 281.5 mV | at least 90 mV |
+| Write margin, mean - 6.4 sigma | sf_hot | 648.6 mV | at least 150 mV |
+| Sense margin | ff_hot | 82.7 mV | at least 30 mV |
+
+A 40-sample estimate of sigma is itself uncertain, so the margins were also
+run over 300 fixed-seed samples at the two corners that bound them. The lower
+95% bound is the lower end of the Student's t interval of the mean less 6.4
+times the upper end of Bonett's interval of the sigma, after E. Baravelli,
+L. De Marchi and N. Speciale, "VDD scalability of FinFET SRAMs: Robustness of
+different design options against LER-induced variations", Section 3.2.
+
+| Corner | Margin | Mean (mV) | Sigma (mV) | Mean - 6.4 sigma (mV) | Lower 95% bound (mV) |
+|---|---|---|---|---|---|
+| sf_hot | read SNM | 317.51 | 5.38 | 283.11 | 279.49 |
+| sf_hot | write margin | 697.57 | 7.30 | 650.86 | 645.46 |
+| ff_hot | read SNM | 347.66 | 5.35 | 313.42 | 309.79 |
+| ff_hot | write margin | 695.79 | 7.26 | 649.36 | 643.97 |
+
+![Read SNM over 300 samples at sf_hot](read_snm_300_sf_hot.png)
+
+## Area
+
+| Item | Area | Source |
+|---|---|---|
+| Bit cell | 5.38 x 2.72 um, 14.63 um2 (19.41 um2 over its bounding box) | drawn layout |
+| Array with replica column and dummy row | 92.56 x 46.24 um, 4,280 um2 | drawn layout |
+| Periphery | about 1,900 um2, an estimate | schematic, see below |
+| Self-test controller `sram64x4_bist` | 2,074 um2 of placed cells | OpenROAD flow on sky130_fd_sc_hd |
+
+The periphery is not drawn yet. Its schematics hold 862 transistors (344 in
+the control block, 182 in the decoder and 336 in the columns). The self-test
+controller's routed block holds 1,966 transistors in about 4,400 um2 of core
+at 47% utilization, or 2.2 um2 a transistor, and the estimate applies that
+density to the periphery. The macro as a whole would then take about
+6,200 um2, against about 10,000 um2 for the 64 by 4 flip-flop file that it
+replaces.
+
+## Self-test
+
+The wrapper `sram64x4_bist` places a March C- controller in front of the
+macro. With `test_mode` low the functional pins pass straight to the macro.
+With `test_mode` high the controller drives the macro and the functional
+pins are ignored.
+
+| Pin | Direction | Function |
+|---|---|---|
+| `test_mode` | in | Selects the controller. Low holds the controller idle and clears `bist_done` and `bist_fail`. |
+| `bist_start` | in | Starts a test at the next rising edge while the controller is idle. It must fall after `bist_done` rises before another test can start. |
+| `bist_done` | out | High once the last read has been compared. It stays high until the next start. |
+| `bist_fail` | out | High once any read has differed from the expected word. It stays high until the next start. |
+| `rst_n` | in | Asynchronous reset, active low. |
+| `clk`, `cen`, `wen`, `addr[5:0]`, `din[3:0]` | in | The macro's clock and functional pins. |
+| `sram_cen`, `sram_wen`, `sram_addr[5:0]`, `sram_din[3:0]` | out | To the macro's input pins. |
+| `sram_dout[3:0]` | in | From the macro's `dout`. |
+
+The controller runs six march elements over the 64 words, one operation a
+clock cycle: ascending write 0, ascending read 0 and write 1, ascending read 1
+and write 0, descending read 0 and write 1, descending read 1 and write 0,
+and ascending read 0. `bist_done` rises 641 clock periods after the edge
+that sees `bist_start` (640 operations and the compare of the last read), or
+12.82 us at 50 MHz.
+
+The controller launches its outputs to the macro on the falling edge of
+`clk`, so they meet the macro's input window by half a period on either side.
+It compares `sram_dout` at the rising edge after the read, one period after
+the macro registered it.
+
+The controller was taken through the kit's OpenROAD flow (`make bist_flow`)
+at a slow corner (ss, 1.60 V, 100 C) and a fast corner (ff, 1.95 V, -40 C)
+of sky130_fd_sc_hd, with a 5% derate on every delay and the macro's pins
+constrained as follows: its inputs held from 0.5 ns before to 0.5 ns after
+the rising edge, and `sram_dout` arriving after the slowest corner's access
+time for setup and the fastest corner's for hold.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Worst setup slack | 4.71 ns (recovery of `rst_n` at the slow corner) | at least 0 |
+| Worst hold slack | 0.15 ns (removal of `rst_n` at the fast corner) | at least 0 |
+| Routing violations | 0 | 0 |
+| Placed cell area | 2,074 um2 | reported |
+
+## Model
+
+The timed SystemVerilog model (`model/sram64x4.sv`) reads one parameter file
+for each corner, `model/params/CORNER.txt`. The read access is the sum of the
+three segments. A read whose bitline split at `sae` falls below 6.4 times the
+sense offset sigma plus 30 mV returns an unknown word.
+
+| Corner | clk to `wle` (ns) | `wle` to `sae` (ns) | `sae` to `dout` (ns) | Access (ns) | Split at `sae` (mV) | Offset sigma (mV) | Standby (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | | | | | | | |
+| ss_cold | | | | | | | |
+| ff_hot | | | | | | | |
+| sf_hot | | | | | | | |
+| fs_cold | | | | | | | |
+
+## Where the figures come from
+
+No figure in this datasheet comes from the model, whose table above is not
+filled yet.
+
+| Figures | Run | Netlist |
+|---|---|---|
+| Function, access time, bitline split, currents, 40-sample margins and offset | `signoff run signoff/sram64x4.toml` inside `.ci/run`, in a fresh clone of the commit "Report the current of each block and the run time, and record the three attempts at a shorter CI" | extracted bit cell and array (capacitance only), schematic periphery with estimated wire loads |
+| Current by block | `make active_blocks` at tt, at the commit "Run make active_blocks twice in one loop with no reset between, which had dropped the tolerance of the second run" | extracted array, schematic periphery |
+| 300-sample margins and their bounds | `make margins_300` at the commit "Merge the benches of the offset on the real column, the disturb runs, the drooping inputs and the fair active stimulus" | extracted bit cell |
+| Cell and array areas | `make layout` and `signoff run signoff/sram_array.toml` | drawn layout |
+| Plots | `make plots`, at the commit named in each plot's footnote | as each footnote says |
+| Self-test controller | `make bist_flow` | OpenROAD flow, routed |
