@@ -90,9 +90,13 @@ every word still reads back right.
 
 ![One read at ss_cold](read_cycle_ss_cold.png)
 
-The plot shows the second read of the checkerboard at ss_cold: the word line
-of row 1, the sense amplifier inputs of bit 0 (`sbl0`, `sblb0`), the sense
-enable `sae` and `dout0`. The dotted line marks `sae` rising.
+The plot shows the second read of the checkerboard at ss_cold, the first in
+which every bit of `dout` moves: the word line of row 1, the sense amplifier
+inputs of bit 0 (`sbl0`, `sblb0`), the sense enable `sae` and `dout0`. The
+dotted line marks `sae` rising, at a split of 274.3 mV, and `dout0` crosses
+half the supply 2.70 ns after the clock. The same run repeated the figures of
+the table at ss_cold (16 words right, a least split of 197.8 mV and an access
+of 2.899 ns over the slowest read).
 
 ## Supply current
 
