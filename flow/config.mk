@@ -26,6 +26,9 @@ export PLACE_DENSITY = 0.60
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
+# report the port paths after the final timing
+export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/port_paths.tcl
+
 # map for area at the 20 ns period
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 export ABC_AREA = 1

@@ -206,16 +206,28 @@ that sees `bist_start` (640 operations and the compare of the last read), or
 12.82 us at 50 MHz.
 
 The controller launches its outputs to the macro on the falling edge of
-`clk`, so they meet the macro's input window by half a period on either side.
+`clk`, half a period away from the edge at which the macro registers them.
 It compares `sram_dout` at the rising edge after the read, one period after
 the macro registered it.
+
+In functional mode the wrapper's mux, with its input and output buffers, lies
+between your logic and the macro. It adds 0.31 ns at the fast corner (early)
+to 2.29 ns at the slow corner (late), 5% derate included, so your logic must
+meet the macro's window at the wrapper's pins moved by those delays. The
+flow assumes that the functional pins arrive at most 4 ns after the rising
+edge and hold for at least 0.5 ns after it.
 
 The controller was taken through the kit's OpenROAD flow (`make bist_flow`)
 at a slow corner (ss, 1.60 V, 100 C) and a fast corner (ff, 1.95 V, -40 C)
 of sky130_fd_sc_hd, with a 5% derate on every delay and the macro's pins
 constrained as follows: its inputs held from 0.5 ns before to 0.5 ns after
 the rising edge, and `sram_dout` arriving after the slowest corner's access
-time for setup and the fastest corner's for hold.
+time for setup and the fastest corner's for hold. The model's parameter files
+were not yet committed when the flow was run, so the figures below come from a
+test parameter set (`tests/cases/bist_flow/params`) with access times of
+2.900 ns for setup and 1.400 ns for hold, close to the transistor figures at
+ss_cold and ff_hot. The worst paths below do not pass through `sram_dout`,
+whose paths keep 15.93 ns of setup slack and 1.53 ns of hold slack.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -251,4 +263,5 @@ filled yet.
 | 300-sample margins and their bounds | `make margins_300` at the commit "Merge the benches of the offset on the real column, the disturb runs, the drooping inputs and the fair active stimulus" | extracted bit cell |
 | Cell and array areas | `make layout` and `signoff run signoff/sram_array.toml` | drawn layout |
 | Plots | `make plots`, at the commit named in each plot's footnote | as each footnote says |
-| Self-test controller | `make bist_flow` | OpenROAD flow, routed |
+| Self-test controller | `make bist_flow MODEL_PARAMS=tests/cases/bist_flow/params` at the commit "Report the paths through the self-test wrapper's mux and to the macro's pins"; port paths in `6_port_paths.rpt` of its reports | OpenROAD flow, routed, with test access times in place of the model's |
+| Periphery area estimate | transistor count of the periphery's netlists, and the placed block of `make bist_flow` | schematic |
