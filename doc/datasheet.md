@@ -35,8 +35,8 @@ stability or start-up run applies to it.
 
 Every figure below was simulated at the five corners of the sign-off, which
 pair each process corner with one end of the supply and temperature ranges.
-`doc/crossings.md` records the runs at the combinations that the corners
-leave out.
+The runs at the combinations that the corners leave out are recorded in
+"Crossings of the ranges".
 
 | Corner | Process | Supply | Temperature | Wiring |
 |---|---|---|---|---|
