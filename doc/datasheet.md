@@ -72,16 +72,20 @@ The access time runs from the rising clock edge to `dout`, over the slowest
 read of the checkerboard pattern (16 words covering every row and column
 position, written and read, then inverted). The transistor figures come from
 the `readwrite` bench on the extracted array with the periphery on its
-schematic, in the sign-off run named in the last section. The model column
-is the sum of the three segments in the model's parameter files.
+schematic, in the sign-off run named in the last section. The model's access
+is the sum of the three segments in its parameter files. The model bench
+compares it with a read of its own on the transistors (the same netlists, at
+most four cycles), and the error is taken against that read.
 
-| Corner | Access on transistors (ns) | Access in the model (ns) | Model error (%) |
-|---|---|---|---|
-| tt | 1.870 | | |
-| ss_cold | 2.899 | | |
-| ff_hot | 1.399 | | |
-| sf_hot | 2.388 | | |
-| fs_cold | 2.317 | | |
+| Corner | Slowest read of the pattern on transistors (ns) | Model (ns) | Model bench read on transistors (ns) | Model error (%) |
+|---|---|---|---|---|
+| tt | 1.870 | 1.800 | 1.824 | 1.30 |
+| ss_cold | 2.899 | 2.716 | 2.761 | 1.65 |
+| ff_hot | 1.399 | 1.363 | 1.376 | 0.97 |
+| sf_hot | 2.388 | 2.296 | 2.330 | 1.44 |
+| fs_cold | 2.317 | 2.184 | 2.216 | 1.43 |
+
+The model must agree with the transistors within 15% at every corner.
 
 The specification allows at most 4 ns at the worst corner as a stretch goal,
 and the hard limit is half the period. With a 180 mV supply droop at every
@@ -223,11 +227,9 @@ of sky130_fd_sc_hd, with a 5% derate on every delay and the macro's pins
 constrained as follows: its inputs held from 0.5 ns before to 0.5 ns after
 the rising edge, and `sram_dout` arriving after the slowest corner's access
 time for setup and the fastest corner's for hold. The model's parameter files
-were not yet committed when the flow was run, so the figures below come from a
-test parameter set (`tests/cases/bist_flow/params`) with access times of
-2.900 ns for setup and 1.400 ns for hold, close to the transistor figures at
-ss_cold and ff_hot. The worst paths below do not pass through `sram_dout`,
-whose paths keep 15.93 ns of setup slack and 1.53 ns of hold slack.
+give 2.716 ns (ss_cold) and 1.363 ns (ff_hot). The worst paths below do not
+pass through `sram_dout`, whose paths keep 16.12 ns of setup slack and
+1.49 ns of hold slack.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -245,16 +247,21 @@ sense offset sigma plus 30 mV returns an unknown word.
 
 | Corner | clk to `wle` (ns) | `wle` to `sae` (ns) | `sae` to `dout` (ns) | Access (ns) | Split at `sae` (mV) | Offset sigma (mV) | Standby (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | | | | | | | |
-| ss_cold | | | | | | | |
-| ff_hot | | | | | | | |
-| sf_hot | | | | | | | |
-| fs_cold | | | | | | | |
+| tt | 0.9460 | 0.4471 | 0.4067 | 1.800 | 183.13 | 8.548 | 0.00865 |
+| ss_cold | 1.3966 | 0.6957 | 0.6240 | 2.716 | 219.49 | 8.620 | 0.00672 |
+| ff_hot | 0.7259 | 0.3354 | 0.3016 | 1.363 | 167.43 | 7.898 | 0.09289 |
+| sf_hot | 1.1921 | 0.5747 | 0.5294 | 2.296 | 167.58 | 8.352 | 0.01599 |
+| fs_cold | 1.1172 | 0.5570 | 0.5095 | 2.184 | 185.34 | 8.756 | 0.00706 |
+
+The model bench measures each parameter on the transistors at its corner,
+with the drawn array extracted and the periphery on its schematics. Every
+split clears the validity condition, 6.4 times the offset sigma plus 30 mV
+(at most 86.0 mV, at fs_cold), by at least 84 mV (at sf_hot).
 
 ## Where the figures come from
 
-No figure in this datasheet comes from the model, whose table above is not
-filled yet.
+The model's figures are those of the model table and the model columns of
+the timing table. Every other figure comes from transistors or from the flow.
 
 | Figures | Run | Netlist |
 |---|---|---|
@@ -263,5 +270,6 @@ filled yet.
 | 300-sample margins and their bounds | `make margins_300` at the commit "Merge the benches of the offset on the real column, the disturb runs, the drooping inputs and the fair active stimulus" | extracted bit cell |
 | Cell and array areas | `make layout` and `signoff run signoff/sram_array.toml` | drawn layout |
 | Plots | `make plots`, at the commit named in each plot's footnote | as each footnote says |
-| Self-test controller | `make bist_flow MODEL_PARAMS=tests/cases/bist_flow/params` at the commit "Report the paths through the self-test wrapper's mux and to the macro's pins"; port paths in `6_port_paths.rpt` of its reports | OpenROAD flow, routed, with test access times in place of the model's |
+| Model parameters and the model's error | `make model_params` at the commit "Give the alias misses' reasons where make model_aliases prints them" | model, with parameters from transistor runs on the extracted array and schematic periphery |
+| Self-test controller | `make bist_flow`, with the parameter files of that `make model_params`, at the commit "Cite the crossings record by its title in the datasheet"; port paths in `6_port_paths.rpt` of its reports | OpenROAD flow, routed |
 | Periphery area estimate | transistor count of the periphery's netlists, and the placed block of `make bist_flow` | schematic |
