@@ -33,8 +33,9 @@ stability or start-up run applies to it.
 | Temperature | -40 C | 25 C | 85 C |
 | Clock | | 50 MHz | 50 MHz |
 
-Every figure below was simulated at the five corners of the sign-off, which
-pair each process corner with one end of the supply and temperature ranges.
+The sign-off simulates the macro at five corners, which pair each process
+corner with one end of the supply and temperature ranges. A figure given at
+fewer corners names them.
 The runs at the combinations that the corners leave out are recorded in
 "Crossings of the ranges".
 
