@@ -27,6 +27,12 @@ if {[llength $argv] % 2} {
     usage
 }
 
+# The work folder is emptied first, so it must lie under build/.
+set build [file join $root build]
+if {[string first "$build/" "$out/"] != 0 || $out eq $build} {
+    fail "the work folder $out is not a folder under $build"
+}
+
 # check the tools
 foreach tool {make yosys openroad klayout} {
     if {[auto_execok $tool] eq ""} {

@@ -182,6 +182,12 @@ test script-garbled-params {a garbled parameter file stops the flow} -body {
     list $status [string match "*error:*sf_hot.txt line 2*" $output]
 } -result {1 1}
 
+test script-out-outside-build {a work folder outside build/ is refused before anything is deleted} -body {
+    lassign [bist_flow -params [file join $cases params] -out [file join $root tests]] status output
+    list $status [string match "*error: the work folder*is not a folder under*" $output] \
+        [file exists [file join $root tests bist_flow.test]]
+} -result {1 1 1}
+
 test script-bad-option {an unknown option fails} -body {
     lassign [bist_flow -corner slow] status output
     list $status [string match "usage:*" $output]
