@@ -183,10 +183,11 @@ test script-garbled-params {a garbled parameter file stops the flow} -body {
 } -result {1 1}
 
 test script-out-outside-build {a work folder outside build/ is refused before anything is deleted} -body {
-    lassign [bist_flow -params [file join $cases params] -out [file join $root tests]] status output
+    set outside [file join $root not_build flow]
+    lassign [bist_flow -params [file join $work nothing_here] -out $outside] status output
     list $status [string match "*error: the work folder*is not a folder under*" $output] \
-        [file exists [file join $root tests bist_flow.test]]
-} -result {1 1 1}
+        [file exists [file join $root not_build]]
+} -result {1 1 0}
 
 test script-bad-option {an unknown option fails} -body {
     lassign [bist_flow -corner slow] status output
