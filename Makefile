@@ -9,7 +9,7 @@ RTL := rtl/march_c.sv rtl/sram64x4_bist.sv
 COSIM_VVP := build/march_cosim/sram64x4_bist.vvp
 
 .PHONY: all netlists generated test readwrite off_current margins_300 active_blocks crossings model_params model_aliases \
-  layout layout_png march_cosim march_cosim_forced clean
+  layout layout_png march_cosim march_cosim_forced bist_flow plots plot_runs plot_pictures clean
 
 all: netlists readwrite
 
@@ -187,6 +187,47 @@ model_params: netlists layout
 # address aliases that the benches' word list catches on the model
 model_aliases:
 	tclsh scripts/model_aliases.tcl benches/pattern.txt model/params/tt.txt build/model_aliases
+
+# self-test logic through OpenROAD, with the model's access times
+# MODEL_PARAMS can name another folder of parameter files.
+MODEL_PARAMS := model/params
+
+bist_flow:
+	tclsh scripts/bist_flow.tcl -params $(MODEL_PARAMS)
+
+# datasheet plots
+# The readwrite run at ss_cold takes about 20 minutes on one core, so it runs
+# beside the two butterfly runs, and at most two runs go at once.
+PLOTS := build/plots
+PLOT_PYTHON := $(PLOTS)/venv/bin/python
+MATPLOTLIB := matplotlib==3.11.2
+
+plots: plot_runs plot_pictures
+
+plot_runs: netlists layout
+	@mkdir -p $(PLOTS)
+	@git log -1 --format='commit %h %cs %s' > $(PLOTS)/runs.log
+	@git status --porcelain --untracked-files=no | grep -q . && echo "with uncommitted changes" >> $(PLOTS)/runs.log || true
+	@echo "plots: readwrite at ss_cold in the background, log in $(PLOTS)/readwrite_ss_cold.log"
+	@signoff sim signoff/sram64x4.toml readwrite --corner ss_cold -j 1 \
+	  --out $(PLOTS)/readwrite_ss_cold > $(PLOTS)/readwrite_ss_cold.log 2>&1 & readwrite=$$!; \
+	 status=0; \
+	 echo "plots: butterfly at sf_hot, nominal"; \
+	 signoff sim signoff/sram64x4.toml butterfly --corner sf_hot --samples 0 -j 1 \
+	   --out $(PLOTS)/butterfly_sf_hot || status=1; \
+	 echo "plots: butterfly at sf_hot, 300 samples"; \
+	 signoff sim signoff/sram64x4.toml butterfly --corner sf_hot --samples 300 -j 1 \
+	   --out $(PLOTS)/butterfly_300_sf_hot || status=1; \
+	 wait $$readwrite || status=1; \
+	 tail -n 12 $(PLOTS)/readwrite_ss_cold.log; \
+	 exit $$status
+
+plot_pictures: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) scripts/datasheet_plots.py $(PLOTS) doc
+
+$(PLOT_PYTHON):
+	python3 -m venv $(PLOTS)/venv
+	$(PLOTS)/venv/bin/pip install --quiet $(MATPLOTLIB)
 
 test: netlists
 	tclsh tests/all.tcl
