@@ -201,6 +201,7 @@ bist_flow:
 PLOTS := build/plots
 PLOT_PYTHON := $(PLOTS)/venv/bin/python
 MATPLOTLIB := matplotlib==3.11.2
+KLAYOUT := klayout==0.30.8
 
 plots: plot_runs plot_pictures
 
@@ -222,12 +223,12 @@ plot_runs: netlists layout
 	 tail -n 12 $(PLOTS)/readwrite_ss_cold.log; \
 	 exit $$status
 
-plot_pictures: $(PLOT_PYTHON)
-	$(PLOT_PYTHON) scripts/datasheet_plots.py $(PLOTS) doc
+plot_pictures: $(PLOT_PYTHON) build/layout/sram_array.gds
+	$(PLOT_PYTHON) scripts/datasheet_plots.py --layout build/layout/sram_array.gds $(PLOTS) doc
 
 $(PLOT_PYTHON):
 	python3 -m venv $(PLOTS)/venv
-	$(PLOTS)/venv/bin/pip install --quiet $(MATPLOTLIB)
+	$(PLOTS)/venv/bin/pip install --quiet $(MATPLOTLIB) $(KLAYOUT)
 
 test: netlists
 	tclsh tests/all.tcl

@@ -355,6 +355,7 @@ def main():
     parser.add_argument("plots", help="folder of the runs (build/plots)")
     parser.add_argument("doc", nargs="?", help="folder for the pictures")
     parser.add_argument("--check", action="store_true", help="read and check the runs, and draw nothing")
+    parser.add_argument("--layout", help="GDS of the drawn array, drawn as sram_array_layout.png")
     options = parser.parse_args()
     if not options.check and options.doc is None:
         parser.error("give the folder for the pictures, or --check")
@@ -385,6 +386,13 @@ def main():
         draw_butterfly(plt, butterfly, commit, doc / "butterfly_sf_hot.png")
         draw_histogram(plt, samples, commit, doc / "read_snm_300_sf_hot.png")
         draw_cycle(plt, cycle, commit, doc / "read_cycle_ss_cold.png")
+
+        # draw the layout with the klayout module
+        if options.layout is not None:
+            sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+            import layout_png
+            layout_png.draw(options.layout, str(doc / "sram_array_layout.png"),
+                            f"from make plots at {layout_png.run_name()}")
     except (InputError, OSError) as error:
         print(f"datasheet_plots: error: {error}", file=sys.stderr)
         return 1

@@ -41,10 +41,8 @@ def run_name():
     return f"commit {commit}" + (" with uncommitted layout changes" if changed else "")
 
 
-def main():
-    if len(sys.argv) != 3:
-        fail("usage: layout_png.py LAYOUT.gds OUTPUT.png")
-    gds, output = sys.argv[1:]
+def draw(gds, output, source):
+    """Draw GDS into OUTPUT, with SOURCE as the second title line."""
     if not os.path.isfile(gds):
         fail(f"{gds} does not exist")
 
@@ -61,7 +59,7 @@ def main():
             layout.delete_layer(layout.layer(info))
 
     # write the title above the array as polygons, one line each
-    lines = ["sram_array, drawn layout (not extracted)", f"from make layout_png at {run_name()}"]
+    lines = ["sram_array, drawn layout (not extracted)", source]
     height_um = box.height() * 0.035
     generator = db.TextGenerator.default_generator()
     title_shapes = top.shapes(layout.layer(*TITLE_LAYER))
@@ -95,6 +93,13 @@ def main():
     if size > 200 * 1024:
         fail(f"{output} is {size // 1024} kB, over 200 kB")
     del index
+
+
+def main():
+    if len(sys.argv) != 3:
+        fail("usage: layout_png.py LAYOUT.gds OUTPUT.png")
+    gds, output = sys.argv[1:]
+    draw(gds, output, f"from make layout_png at {run_name()}")
 
 
 if __name__ == "__main__":
