@@ -20,7 +20,7 @@ Vss vss 0 0
 set num_threads=1
 option klu
 option trtol=1
-save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xsram.sae) v(xsram.pch_b)
+save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xsram.wle) v(xsram.sae) v(xsram.pch_b)
 + v(xsram.xcolumns.sbl0) v(xsram.xcolumns.sbl1) v(xsram.xcolumns.sbl2) v(xsram.xcolumns.sbl3)
 + v(xsram.xcolumns.sblb0) v(xsram.xcolumns.sblb1) v(xsram.xcolumns.sblb2) v(xsram.xcolumns.sblb3)
 + v(xsram.wl0) v(xsram.wl1) v(xsram.wl2) v(xsram.wl3) v(xsram.wl4) v(xsram.wl5) v(xsram.wl6) v(xsram.wl7)
@@ -30,7 +30,7 @@ tran 0.5n 100n
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata model_macro.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xsram.sae) v(xsram.pch_b)
+wrdata model_macro.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xsram.wle) v(xsram.sae) v(xsram.pch_b)
 + v(xsram.xcolumns.sbl0) v(xsram.xcolumns.sbl1) v(xsram.xcolumns.sbl2) v(xsram.xcolumns.sbl3)
 + v(xsram.xcolumns.sblb0) v(xsram.xcolumns.sblb1) v(xsram.xcolumns.sblb2) v(xsram.xcolumns.sblb3)
 + v(xsram.wl0) v(xsram.wl1) v(xsram.wl2) v(xsram.wl3) v(xsram.wl4) v(xsram.wl5) v(xsram.wl6) v(xsram.wl7)

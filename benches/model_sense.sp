@@ -2,7 +2,7 @@
 
 .include ../spice/sram_control.spice
 
-* split at sae from the read path run, in mV, and the bit read (0 or 1)
+* smallest split at sae of the whole-macro read, in mV, and the bit read (0 or 1)
 .param split_mv=100
 .param bit_value=1
 

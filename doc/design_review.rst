@@ -25,7 +25,7 @@ First review
    * - R1
      - serious
      - A model that sums decode, word line to split and sense to output, but leaves out the clock and register path, reads 2.5 ns against 3.0 ns on transistors at ss_cold (17% error).
-     - The model's read is the sum of clk to ``wle``, ``wle`` to ``sae`` through the replica column, and ``sae`` to ``dout`` into 10 fF. The split at ``sae`` is the model's validity condition.
+     - The model's read is the sum of clk to ``wle``, ``wle`` to ``sae`` through the replica column, and ``sae`` to ``dout`` into 10 fF. The split at ``sae`` is the model's validity condition. It is the smallest split of the macro, a read of 1 on column 15 (next to the replica bitline) right after a read of 0 on that column, and the segments come from the same read.
      - ``model`` bench at the five corners (row ``model_access_agreement``, ``make model_params``), and tests ``model-sum-1`` to ``model-sum-5`` with known segment times.
    * - R2
      - serious

@@ -121,17 +121,53 @@ proc figure {text name deck} {
     return $value
 }
 
-# read path: clk to wle, wle to sae, split at sae
-progress "read path run (one read, drawn array)"
-model::write_path_ic [file join $root spice sram_array_ic.spice] [file join $run_dir model_path_ic.spice] 41 5
-compose model_path.sp model_path.sp $env(SIGNOFF_HEADER) {model_path_ic.spice}
-set log [run_spice model_path.sp]
-set clk_to_wle_ns [figure $log clk_to_wle_ns model_path.sp]
-set wle_to_sae_ns [figure $log wle_to_sae_ns model_path.sp]
-set split_mv [figure $log split_mv model_path.sp]
-progress [format "clk to wle %.3f ns, wle to sae %.3f ns, split %.1f mV" $clk_to_wle_ns $wle_to_sae_ns $split_mv]
+# the read of at most four cycles
+# Column 15 (bit 3 at column position 3) lies beside the replica bitline,
+# whose fall couples onto bl15 and takes the most from the split of a read
+# of 1 there. Cycle 3 repeats the checkerboard's smallest split: address 59
+# read as 1010 right after address 63 was read as 0101 on the same column.
+# The array starts at data 0, so every other cell on the column leaks onto
+# bl15. Every bit of dout moves in both reads.
+set operations {{0 w 63 5} {1 w 59 10} {2 r 63 5} {3 r 59 10}}
+set end_ns [pattern::edge_ns [llength $operations]]
+model::write_events [file join $run_dir model_events.txt] $operations $end_ns
+model::write_spice_stimulus [file join $run_dir model_stimulus.spice] $operations
+
+# the same cycles on the whole macro
+progress "the model's read on the whole macro (drawn array, schematic periphery)"
+compose model_macro.sp model_macro.sp $env(SIGNOFF_HEADER) {model_stimulus.spice}
+run_spice model_macro.sp
+if {[catch {
+    set table [waveform::load [file join $run_dir model_macro.dat]]
+    set macro [readwrite::analyze $table $operations $vdd]
+    set path [model::read_path $table $operations $vdd]
+} message]} {
+    fail $message
+}
+foreach line [dict get $macro messages] {
+    progress "transistors: $line"
+}
+if {[dict get $macro reads_ok] != [dict get $macro reads]} {
+    fail "the transistors read [dict get $macro reads_ok] of [dict get $macro reads] words right"
+}
+if {![dict exists $macro access_ns]} {
+    fail "no access time on transistors, [dict get $macro access_failures] output edges never came"
+}
+set transistor_access_ns [dict get $macro access_ns]
+
+# segments and split of the read with the smallest split
+foreach read [dict get $path reads] {
+    progress [format "cycle %d, read of address %d: clk to wle %.3f ns, wle to sae %.3f ns, split %.1f mV on bit %d" \
+        [dict get $read cycle] [dict get $read address] [dict get $read clk_to_wle_ns] \
+        [dict get $read wle_to_sae_ns] [dict get $read split_mv] [dict get $read bit]]
+}
+set worst [dict get $path worst]
+set clk_to_wle_ns [dict get $worst clk_to_wle_ns]
+set wle_to_sae_ns [dict get $worst wle_to_sae_ns]
+set split_mv [dict get $worst split_mv]
+progress "segments and split from the read of cycle [dict get $worst cycle]"
 if {$clk_to_wle_ns <= 0 || $wle_to_sae_ns <= 0} {
-    fail "the read path run gave a segment of zero or less"
+    fail "the read of cycle [dict get $worst cycle] gave a segment of zero or less"
 }
 
 # sense enable to data out, the bitlines split as at sae
@@ -162,39 +198,6 @@ set log [run_spice model_standby.sp]
 set standby_ua [figure $log standby_ua model_standby.sp]
 progress [format "standby %.4f uA" $standby_ua]
 
-# the read of at most four cycles
-# Write 5 to address 41 and read it, then write 10 to address 54 and read
-# it, so that every bit of dout moves in the second read.
-set operations {{0 w 41 5} {1 r 41 5} {2 w 54 10} {3 r 54 10}}
-set end_ns [pattern::edge_ns [llength $operations]]
-model::write_events [file join $run_dir model_events.txt] $operations $end_ns
-model::write_spice_stimulus [file join $run_dir model_stimulus.spice] $operations
-
-# the same cycles on the whole macro
-progress "the same read on the whole macro (drawn array, schematic periphery)"
-compose model_macro.sp model_macro.sp $env(SIGNOFF_HEADER) {model_stimulus.spice}
-run_spice model_macro.sp
-if {[catch {
-    set table [waveform::load [file join $run_dir model_macro.dat]]
-    set macro [readwrite::analyze $table $operations $vdd]
-} message]} {
-    fail $message
-}
-foreach line [dict get $macro messages] {
-    progress "transistors: $line"
-}
-if {[dict get $macro reads_ok] != [dict get $macro reads]} {
-    fail "the transistors read [dict get $macro reads_ok] of [dict get $macro reads] words right"
-}
-if {![dict exists $macro access_ns]} {
-    fail "no access time on transistors, [dict get $macro access_failures] output edges never came"
-}
-set transistor_access_ns [dict get $macro access_ns]
-if {![dict exists $macro split_mv]} {
-    fail "no split at sae on transistors, sense enable missed [dict get $macro sense_failures] reads"
-}
-set transistor_split_mv [dict get $macro split_mv]
-
 # sense-amplifier offset, 40 fixed-seed mismatch samples
 # The header holds the kit's mismatch switch at 0 and one seed. Each sample
 # gets a copy with the switch at 1 and its own seed, because a second
@@ -210,21 +213,32 @@ if {[llength [regexp -all -inline -line {^\.option seed=\d+\s*$} $header]] != 1}
 }
 set samples 40
 set offsets {}
+set reruns 0
 for {set seed 1} {$seed <= $samples} {incr seed} {
     set sample_header [file join $run_dir offset_header_$seed.spice]
     set channel [open $sample_header w]
     puts -nonewline $channel [regsub -line {^\.option seed=\d+\s*$} $header ".option seed=$seed"]
     close $channel
     compose sense_offset.sp offset_$seed.sp $sample_header
+    set channel [open offset_$seed.sp r]
+    set text [read $channel]
+    close $channel
+    if {[catch {model::quick_offset_search $text} text]} {
+        fail $text
+    }
+    set channel [open offset_$seed.sp w]
+    puts -nonewline $channel $text
+    close $channel
     set log [run_spice offset_$seed.sp]
+    incr reruns [regexp -all {not settled by 2.5 ns} $log]
     set offset [figure $log offset_mv offset_$seed.sp]
     lappend offsets $offset
     progress "offset sample $seed of $samples: $offset mV"
 }
 set offset_sigma_mv [model::sigma $offsets]
 set distinct [llength [lsort -unique -real $offsets]]
-progress [format "offset sigma %.2f mV over %d samples, %d distinct, from %.2f to %.2f mV" \
-    $offset_sigma_mv $samples $distinct [tcl::mathfunc::min {*}$offsets] [tcl::mathfunc::max {*}$offsets]]
+progress [format "offset sigma %.2f mV over %d samples, %d distinct, from %.2f to %.2f mV, %d steps run again to 5 ns" \
+    $offset_sigma_mv $samples $distinct [tcl::mathfunc::min {*}$offsets] [tcl::mathfunc::max {*}$offsets] $reruns]
 if {$distinct < $samples / 4} {
     fail "only $distinct of $samples offset samples differ, so mismatch did not take effect"
 }
@@ -236,6 +250,7 @@ set channel [open $parameters w]
 puts $channel "# sram64x4 model parameters, written by scripts/model_bench.tcl at $corner"
 puts $channel "# Generated by the model bench of signoff/sram64x4.toml (make model_params). Do not edit by hand."
 puts $channel "# $env(SIGNOFF_PROCESS), $vdd V, $env(SIGNOFF_TEMP) C; drawn array extracted, periphery from its schematics."
+puts $channel "# Segments and split from the read of address [dict get $worst address] in cycle [dict get $worst cycle], smallest on bit [dict get $worst bit]."
 puts $channel "corner $corner"
 puts $channel [format "clk_to_wle_ns %.4f" $clk_to_wle_ns]
 puts $channel [format "wle_to_sae_ns %.4f" $wle_to_sae_ns]
@@ -275,7 +290,6 @@ puts [format "offset_sigma_mv = %.3f" $offset_sigma_mv]
 puts [format "split_needed_mv = %.2f" [expr {6.4 * $offset_sigma_mv + 30.0}]]
 puts [format "standby_ua = %.5f" $standby_ua]
 puts [format "transistor_access_ns = %.4f" $transistor_access_ns]
-puts [format "transistor_split_mv = %.2f" $transistor_split_mv]
 if {[dict get $model_read unknown]} {
     progress "the model's read came out unknown or wrong, so the error is printed as 1000 %, which fails the row"
     puts "access_error_pct = 1000"

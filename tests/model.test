@@ -119,6 +119,149 @@ test model-parameters-7 {no plusarg stops the model} -body {
     regexp -inline -line {sram64x4: .*$} $message
 } -result {{sram64x4: no parameter file, give +sram64x4_params=PATH}}
 
+# segments and split of the whole-macro read
+# Each read is {cycle address data clk_to_wle_ns wle_to_sae_ns splits}, the
+# splits in mV by bit and positive when the bit reads right. Edges are 0.1 ns
+# long, and the bitlines hold their split for the whole read.
+proc pwl_at {points time} {
+    lassign [lindex $points 0] t0 v0
+    if {$time <= $t0} {
+        return $v0
+    }
+    foreach point [lrange $points 1 end] {
+        lassign $point t1 v1
+        if {$time <= $t1} {
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $v0
+}
+
+proc path_table {reads {sense_missing {}}} {
+    set vdd 1.8
+    set names {clk xsram.wle xsram.sae}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend names xsram.xcolumns.sbl$bit xsram.xcolumns.sblb$bit
+    }
+    foreach name $names {
+        set points($name) {{0 0}}
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set points(xsram.xcolumns.sbl$bit) [list [list 0 $vdd]]
+        set points(xsram.xcolumns.sblb$bit) [list [list 0 $vdd]]
+    }
+    foreach read $reads {
+        lassign $read cycle address data clk_to_wle wle_to_sae splits
+        set edge [pattern::edge_ns $cycle]
+        set wordline [expr {$edge + $clk_to_wle}]
+        set sense [expr {$wordline + $wle_to_sae}]
+        foreach {name rise} [list clk $edge xsram.wle $wordline xsram.sae $sense] {
+            lappend points($name) [list [expr {$rise - 0.05}] 0] [list [expr {$rise + 0.05}] $vdd] \
+                [list [expr {$edge + 9.9}] $vdd] [list [expr {$edge + 10.0}] 0]
+        }
+        if {$cycle in $sense_missing} {
+            set points(xsram.sae) [lrange $points(xsram.sae) 0 end-4]
+        }
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set low [expr {$vdd - [lindex $splits $bit] / 1000.0}]
+            if {($data >> $bit) & 1} {
+                set levels [list $vdd $low]
+            } else {
+                set levels [list $low $vdd]
+            }
+            foreach side {sbl sblb} level $levels {
+                lappend points(xsram.xcolumns.$side$bit) [list [expr {$edge + 0.5}] $level] \
+                    [list [expr {$edge + 15.0}] $level] [list [expr {$edge + 16.0}] $vdd]
+            }
+        }
+    }
+    set times {}
+    foreach name $names {
+        foreach point $points($name) {
+            lappend times [lindex $point 0]
+        }
+    }
+    lappend times 200.0
+    set times [lsort -real -unique $times]
+    set columns [list [lmap time $times {expr {$time * 1e-9}}]]
+    set vectors [list time]
+    foreach name $names {
+        lappend vectors "v($name)"
+        lappend columns [lmap time $times {pwl_at $points($name) $time}]
+    }
+    return [waveform::from_columns $vectors $columns]
+}
+
+proc path_summary {path} {
+    set worst [dict get $path worst]
+    format "cycle %d bit %d split %.1f clk_to_wle %.3f wle_to_sae %.3f" [dict get $worst cycle] \
+        [dict get $worst bit] [dict get $worst split_mv] [dict get $worst clk_to_wle_ns] [dict get $worst wle_to_sae_ns]
+}
+
+set path_operations {{0 w 63 5} {1 w 59 10} {2 r 63 5} {3 r 59 10}}
+
+test model-path-1 {the segments and split come from the read of the smallest split} -body {
+    set table [path_table {{2 63 5 0.95 0.45 {200 240 200 290}} {3 59 10 0.94 0.44 {235 195 235 150}}}]
+    path_summary [model::read_path $table $path_operations 1.8]
+} -result {cycle 3 bit 3 split 150.0 clk_to_wle 0.940 wle_to_sae 0.440}
+
+test model-path-2 {every read is listed with its own segments} -body {
+    set table [path_table {{2 63 5 0.95 0.45 {200 240 200 290}} {3 59 10 0.94 0.44 {235 195 235 150}}}]
+    lmap read [dict get [model::read_path $table $path_operations 1.8] reads] {
+        format "%d %.3f %.3f %.1f %d" [dict get $read cycle] [dict get $read clk_to_wle_ns] \
+            [dict get $read wle_to_sae_ns] [dict get $read split_mv] [dict get $read bit]
+    }
+} -result {{2 0.950 0.450 200.0 0} {3 0.940 0.440 150.0 3}}
+
+test model-path-3 {a bit split the wrong way reads negative and is the smallest} -body {
+    set table [path_table {{2 63 5 0.95 0.45 {200 -40 200 290}} {3 59 10 0.94 0.44 {235 195 235 150}}}]
+    path_summary [model::read_path $table $path_operations 1.8]
+} -result {cycle 2 bit 1 split -40.0 clk_to_wle 0.950 wle_to_sae 0.450}
+
+test model-path-4 {a read whose sae never rises stops the measure} -body {
+    set table [path_table {{2 63 5 0.95 0.45 {200 240 200 290}} {3 59 10 0.94 0.44 {235 195 235 150}}} {3}]
+    list [catch {model::read_path $table $path_operations 1.8} message] $message
+} -result {1 {model: sae never rose after wle in the read of cycle 3}}
+
+test model-path-5 {operations without a read stop the measure} -body {
+    set table [path_table {{2 63 5 0.95 0.45 {200 240 200 290}}}]
+    list [catch {model::read_path $table {{0 w 63 5} {1 w 59 10}} 1.8} message] $message
+} -result {1 {model: no read in the operations}}
+
+# the offset search with a shorter first transient
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test model-offset-1 {the sense_offset deck gets a 2.5 ns run and keeps its 5 ns run for steps that did not settle} -body {
+    set text [model::quick_offset_search [read_text [file join $root benches sense_offset.sp]]]
+    list [regexp -all -line {^\s*tran 10p 2\.5n$} $text] [regexp -all -line {^    tran 10p 5n$} $text] \
+        [regexp -all -line {^\s*tran\s} $text] [regexp -all -line {^  if settled_one \| settled_zero$} $text]
+} -result {1 1 2 1}
+
+test model-offset-2 {the rest of the deck is left as it was} -body {
+    set original [read_text [file join $root benches sense_offset.sp]]
+    set text [model::quick_offset_search $original]
+    set start [string first "  tran 10p 2.5n" $text]
+    set tail "    tran 10p 5n\n  end\n"
+    set stop [expr {[string first $tail $text] + [string length $tail] - 1}]
+    set rebuilt [string replace $text $start $stop "  tran 10p 5n\n"]
+    expr {$rebuilt eq $original}
+} -result 1
+
+test model-offset-3 {a deck with a second transient is refused} -body {
+    list [catch {model::quick_offset_search [read_text [file join $cases offset_two_tran.sp]]} message] $message
+} -result {1 {model: the offset deck does not hold exactly one 'tran 10p 5n' line}}
+
+test model-offset-4 {a deck that does not read the output latch is refused} -body {
+    list [catch {model::quick_offset_search [read_text [file join $cases offset_no_dout.sp]]} message] $message
+} -result {1 {model: the offset deck does not read v(dout) at its last point}}
+
 # address aliases of the bench pattern
 # Only addr[2] is caught: the list holds one word a row, and rows 2k and
 # 2k+1 alone share a column position with different data.
