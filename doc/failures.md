@@ -250,3 +250,22 @@ ended with `bist_done` at 1.8 V and `bist_fail` never above 0 V, yet printed
 formed the verdict with `let passed = (done_end > supply / 2) * ...`, and
 the ngspice control language read each `>` as a redirection of the output
 to a file. The deck now compares with `gt` and `lt`.
+
+## The model's split came from a typical word
+
+The first model bench took the split at `sae` from one read of word 41 and
+gave 183.1 mV at tt and 219.5 mV at ss_cold, while `readwrite` found
+149.4 mV and 197.8 mV over its 16 words. Every small split of the
+checkerboard is bit 3 at column position 3 (column 15) reading a 1. The
+extracted array puts 1.58 fF between `bl15` and the replica bitline `rbl`,
+which swings much further than a data bitline before `sae` and drags `bl15`
+down, so a read of 1 there loses about 50 mV. A read of 0 on the same column
+in the cycle before costs about 10 mV more. The bench now reads word 59 as
+`1010` right after word 63 as `0101`, over a background of 0, and takes the
+split and the first two segments from that read. At ss_cold its split was
+still 16 mV above the checkerboard's, because its inputs changed only at the
+falling edge while the checkerboard's take the other level 0.5 ns after each
+rising edge, during the access. The bench's inputs now switch as the
+checkerboard's do, and its split is 151.6, 201.6, 133.5, 147.6 and
+152.6 mV at tt, ss_cold, ff_hot, sf_hot and fs_cold, against 149.4, 197.8,
+133.2, 145.7 and 154.8 mV in the checkerboard.
