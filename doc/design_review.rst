@@ -51,12 +51,12 @@ First review
      - serious
      - A slip planted in the bit-cell schematic stops reaching any simulation once the cell is drawn, kind ``models`` has no DRC or LVS, and a fault cannot name a goal.
      - Circuit faults go into periphery blocks that stay schematic. The layout fault goes into the configuration of the drawn array. The model fault is a replica slip caught by the model's agreement row.
-     - ``signoff run`` reports each ``[[fault]]`` caught. The periphery fault, the layout fault (in ``signoff/sram_array.toml``) and the model fault (``tests/faults/sense_enable_from_dummy_wordline.patch``) are planted. The logic fault comes with the self-test bench (listed).
+     - ``signoff run`` reports each ``[[fault]]`` caught. The periphery fault, the layout fault (in ``signoff/sram_array.toml``), the model fault (``tests/faults/sense_enable_from_dummy_wordline.patch``) and the logic fault (``tests/faults/march_element_order.patch``) are planted.
    * - R7
      - serious
      - A March element run in the wrong address order passes on a memory that is fault-free or has only stuck-at faults.
      - The self-test bench's own memory injects coupling faults with the victim above and below the aggressor, and compares the operation trace with a reference.
-     - ``bist_bench`` (not built yet, listed).
+     - ``bist_bench``, with the 31 faults of ``tests/cases/bist_faults.txt`` and the planted reversal of down(r0,w1).
    * - R8
      - serious
      - CI came to about 335 core-minutes, past the 120-minute limit on 2 cores.
@@ -66,7 +66,7 @@ First review
      - serious
      - A 40-sample estimate of mean minus 6.4 sigma spreads by about 0.74 sigma, so a design on a 200 mV mean and 15 mV sigma reads 104 mV as a point estimate but 70 mV at its lower 95% bound.
      - Budgets at the lower 95% bound: read mean at least 250 mV with sigma at most 15 mV, write mean at least 500 mV with sigma at most 30 mV. Cell devices sized from 40-sample runs.
-     - A 300-sample make target at sf_hot and ff_hot (not built yet, listed).
+     - ``make margins_300`` at sf_hot and ff_hot.
    * - R10
      - serious
      - A cell or latch never written rests at its symmetric point in a transient and draws 20 to 40 uA at ff_hot.
@@ -76,7 +76,7 @@ First review
      - minor
      - A reset test that holds the macro model sees ``dout`` unknown after reset, since the macro has no reset.
      - The reset test covers the controller and the muxes alone.
-     - ``bist_reset`` (not built yet, listed).
+     - ``bist_reset``, in test mode and in functional mode.
    * - R12
      - minor
      - One set of column selects cannot drive both the PMOS read mux and the NMOS write mux.

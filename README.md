@@ -9,7 +9,10 @@ precharge, a 4:1 column mux with write drivers, latch sense amplifiers with
 input isolation, and a control block whose sense enable is timed by a replica
 column on a dummy word line. The array, its replica column and its dummy row
 are drawn in Magic and extracted; the periphery is simulated from its
-schematics with estimated wire loads.
+schematics with estimated wire loads. A timed SystemVerilog model
+(`model/sram64x4.sv`) stands for the macro in logic simulation, and a March
+C- self-test wrapper (`rtl/sram64x4_bist.sv`) lets a production tester check
+every cell through four pins.
 
 ```
    clk cen wen addr din
@@ -113,9 +116,150 @@ lower bound above its goal:
 | ff_hot | read SNM | 347.66 | 5.35 | 313.42 | 309.79 |
 | ff_hot | write margin | 695.79 | 7.26 | 649.36 | 643.97 |
 
-Not yet built, and listed in `signoff/pending`: the timed SystemVerilog model,
-the March C- self-test controller, its benches and its flow, and the faults
-that come with them.
+## Model and self-test
+
+The rows of the model and the self-test logic, from single runs of each bench
+with `signoff sim` (named in the last column), before the CI run:
+
+| Row | Bench | Limit | Figure | Source | Run |
+|---|---|---|---|---|---|
+| `model_access_agreement` (%) | model | at most 15 at every corner | 3.79 / 6.35 / 2.57 / 3.92 / 5.69 at tt / ss_cold / ff_hot / sf_hot / fs_cold | model against the extracted array and schematic periphery | `make model_params` at the commit "Switch the model bench's inputs as the checkerboard benches do, so that its split at ss_cold is the checkerboard's smallest" |
+| `march_cosim_tt` | march_cosim | at least 1 | 1 | controller in d_cosim, extracted array, schematic periphery | `signoff sim ... march_cosim --corner tt` at the commit "Form the March verdict with gt and lt, which the control language does not take for a redirection" |
+| `bist_bench` (failures) | bist_bench | at most 0 | 0, and 30 of 31 injected faults raised `bist_fail` | model at ss_cold | `signoff sim ... bist_bench` at the commit "Merge the timed model, its command bench, the alias check and the sense enable fault" |
+| `bist_reset` (unknown outputs) | bist_reset | at most 0 | 0 | RTL | `signoff sim ... bist_reset` at the commit "Merge the self-test logic's OpenROAD flow, the datasheet plots and the datasheet draft" |
+| `bist_setup_slack` (ns) | bist_flow | at least 0 | 4.71 | routed sky130_fd_sc_hd block | `signoff sim ... bist_flow` at the same commit |
+| `bist_hold_slack` (ns) | bist_flow | at least 0 | 0.15 | routed block | the same run |
+| `bist_route_violations` | bist_flow | at most 0 | 0 | routed block | the same run |
+| `bist_area` (um2) | bist_flow | reported | 2,074 | placed cells | the same run |
+
+### Timed model
+
+`model/sram64x4.sv` is a timed model of the macro for logic simulation in
+Icarus (`iverilog -g2012`). It has the macro's pins and one more output,
+`standby_ua`, the standby current of its corner as a real number. Give it one
+corner's parameter file with `+sram64x4_params=model/params/CORNER.txt`. These
+files are written by the `model` bench and copied into `model/params/` by
+`make model_params`. A missing file, a missing, repeated or unknown key, or a
+line that cannot be parsed stops the simulation with `$fatal`. The memory
+starts unknown.
+
+A read drives `dout` after the sum of three segments: `clk` to `wle`, `wle`
+to `sae` through the dummy word line and the replica column, and `sae` to
+`dout` into 10 fF. A write or a disabled cycle leaves `dout` as it was. If the
+corner's bitline split at `sae` is below 6.4 times the sense offset sigma plus
+30 mV, every read returns an unknown word. An input that changes inside the
+window of 0.5 ns on either side of the rising edge, or an unknown `cen`,
+`wen` or `addr` at the edge, spoils that cycle: a read returns an unknown word
+and a write leaves the addressed word unknown (every word, if the address is
+unknown).
+
+| Corner | `clk` to `wle` (ns) | `wle` to `sae` (ns) | `sae` to `dout` (ns) | Model access (ns) | Transistor access (ns) | Error (%) | Split at `sae` (mV) | Split needed (mV) | Offset sigma (mV) | Standby (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.9423 | 0.4436 | 0.4114 | 1.797 | 1.868 | 3.79 | 151.61 | 84.70 | 8.548 | 0.00865 |
+| ss_cold | 1.3893 | 0.6879 | 0.6263 | 2.704 | 2.887 | 6.35 | 201.62 | 85.17 | 8.620 | 0.00672 |
+| ff_hot | 0.7234 | 0.3333 | 0.3061 | 1.363 | 1.399 | 2.57 | 133.52 | 80.54 | 7.898 | 0.09289 |
+| sf_hot | 1.1882 | 0.5707 | 0.5334 | 2.292 | 2.386 | 3.92 | 147.60 | 83.45 | 8.352 | 0.01599 |
+| fs_cold | 1.1144 | 0.5499 | 0.5151 | 2.179 | 2.311 | 5.69 | 152.63 | 86.04 | 8.756 | 0.00706 |
+
+The table comes from `make model_params` at the commit "Switch the model
+bench's inputs as the checkerboard benches do, so that its split at ss_cold
+is the checkerboard's smallest". The model access is the model's, in Icarus.
+Every other column comes from the transistors, with the drawn array extracted
+and the periphery on its schematics. The model reads 2.6% to 6.4% fast,
+mostly because `sae` to `dout` on bit 3 of column 15 is slower in the whole
+macro than in the sense block run at the same split. The standby figure comes
+from a 2 us run and is a little above the 20 us `standby` bench's at ff_hot
+(0.0929 against 0.0896 uA).
+
+The `model` bench runs four cycles on the whole macro at its corner (write
+word 63 as `0101`, write word 59 as `1010`, read 63, read 59, over a
+background of 0, with the inputs switching as in the checkerboard benches).
+The read of word 59 has the smallest split that the checkerboard shows: bit 3
+lies in column 15, beside the replica bitline, whose fall takes about 50 mV
+from a read of 1 there, and the read before it leaves a 0 on the same column.
+`clk` to `wle`, `wle` to `sae` and the split come from that read. `sae` to
+`dout` comes from a run of the sense amplifier and output latch alone at that
+split, the offset sigma from 40 fixed-seed samples (the same as those of
+`sense_offset`), and the standby current from a run of the macro. The bench
+writes the parameter file, runs the same four cycles on the model in Icarus,
+and prints the error of the model's slower read against the slower read on the transistors (clock to the last bit of `dout`).
+
+The benches' 16-word checkerboard was run on the model with each single
+address bit tied to 0 and to 1 (`make model_aliases`). It catches only
+`addr[2]`, at either level:
+
+| Alias | Why the checkerboard misses it |
+|---|---|
+| `addr[0]` or `addr[1]`, tied to 0 or 1 | The pattern has one word a row, so no two of its words land on one cell. Each word is written and read through the same wrong cell. |
+| `addr[3]` or `addr[4]`, tied to 0 or 1 | Rows that differ in this bit use different column positions, so no two words share a cell. |
+| `addr[5]`, tied to 0 or 1 | Words that then share a cell (0 and 32, 4 and 36, and so on) sit in rows of the same parity, so they hold the same data in both passes. |
+
+The March C- of `march_cosim` and `bist_bench` writes and reads every word of
+its range, so it covers these aliases.
+
+### Self-test
+
+`rtl/sram64x4_bist.sv` places the March C- controller of `rtl/march_c.sv` in
+front of the macro. With `test_mode` low the functional pins pass straight to
+the macro. With `test_mode` high and `bist_start` raised, the controller runs
+{up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)} over the 64
+words with data 0000 and 1111, one operation a cycle. Its outputs to the
+macro are launched on the falling edge of `clk`, and it compares `dout` at
+the rising edge after the macro registered the read. `bist_done` rises 641
+cycles after the start, and `bist_fail` is high if any read was wrong.
+
+| Pin | Direction | Function |
+|---|---|---|
+| `test_mode` | in | Selects the controller. Low holds it idle and clears `bist_done` and `bist_fail`. |
+| `bist_start` | in | Starts a test at the next rising edge while the controller is idle. It must fall after `bist_done` before another test can start. |
+| `bist_done` | out | High once the last read has been compared, until the next start. |
+| `bist_fail` | out | High once any read has differed from the expected word, until the next start. |
+| `rst_n` | in | Asynchronous reset, active low. |
+
+`bist_bench` runs the wrapper at 50 MHz around the model with the ss_cold
+parameters. The clean run must end with `bist_done` high and `bist_fail`
+low, and every operation that the macro registers must equal a reference list
+that the bench builds from the March C- definition. The bench's own memory
+(bench code, not the model) then injects the 31 faults of
+`tests/cases/bist_faults.txt` one at a time: stuck-at 0 and 1, rising and
+falling transition faults, address-decoder faults, and inversion, idempotent
+and state coupling faults with the victim above and below the aggressor, for
+both directions of the aggressor's transition. 30 of the 31 raise `bist_fail`.
+The miss is listed in the case file and printed by the bench:
+
+| Case | Why March C- misses it |
+|---|---|
+| `no_cell_reads_last` (word 33 reaches no cell, and its read leaves `dout` unchanged) | Every read of a March C- element after its first expects the value that the read before it returned, so an address inside the range whose read holds the last output passes. |
+
+`bist_reset` runs the controller and the muxes alone in Icarus and counts
+every unknown or floating output after reset, in test mode and in functional
+mode. `march_cosim` runs the same wrapper, compiled by Icarus with eight
+words, inside ngspice through d_cosim (`simulation="ivlng"`), driving the
+macro on transistors through the benches' 1 kOhm pins with 200 ps edges.
+Eight words cover rows 0 and 1 at all four column positions. The run and a
+second one with one cell shorted to the supply, which fails as it must, are
+recorded in `doc/march_cosim.md`.
+
+`make bist_flow` takes the wrapper alone through the kit's stock OpenROAD
+flow on sky130_fd_sc_hd at 50 MHz, with CORNERS = slow fast (ss at 1.60 V and
+100 C, ff at 1.95 V and -40 C) and a 5% derate on every delay. The macro's
+pins are ports: the outputs to the macro must hold from 0.5 ns before to
+0.5 ns after the rising edge, and `dout` arrives after the slowest corner's
+model access time for setup and the fastest corner's for hold. The worst
+setup and hold paths are the recovery and removal of `rst_n`. The paths from
+`dout` keep 16.12 ns of setup slack and 1.49 ns of hold slack.
+
+### Planted faults
+
+Each is a patch that `signoff run` applies to a copy of the project. The
+first lines of each patch say that it is a deliberate test bug.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/row_driver_short_pullup.patch` | every word-line driver given a pull-up of minimum length, which leaks in standby | `standby_leakage` |
+| `tests/faults/sense_enable_from_dummy_wordline.patch` | the `sae` gates fed from the dummy word line instead of the replica detector, so `sae` fires before the split is valid | `model_access_agreement`, through the model's unknown read |
+| `tests/faults/array_shifted_contact.patch` | a shifted contact in the array's layout script | DRC in `signoff/sram_array.toml` |
+| `tests/faults/march_element_order.patch` | down(r0,w1) run in ascending order | `bist_bench`, through the operation trace and two coupling faults |
 
 ## Layout
 
@@ -148,8 +292,10 @@ on ground). The dummy row at the top carries `dwl` across all 16 columns over
 
 ## Using it
 
-You need the SKY130 kit under `$PDK_ROOT`, xschem, Magic, ngspice, Tcl 8.6,
-GNU make and `signoff`, the project's sign-off tool. `signoff` judges the
+You need the SKY130 kit under `$PDK_ROOT`, xschem, Magic, ngspice (with its
+d_cosim shim for Icarus), Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6, GNU make and `signoff`,
+the project's sign-off tool. `signoff` judges the
 project and is not part of it. Its last line is the verdict.
 
 Only SIGNOFF PASS is signed off.
@@ -160,11 +306,17 @@ SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 |---|---|
 | `make` | Netlists every leaf cell from xschem, types out the generated sources, and runs the `readwrite` bench at tt, ending with its figures. |
 | `make layout` | Draws the bit cell, the dummy and replica cells and the array from their Magic scripts into `build/layout/`. |
-| `make test` | Runs the project's own tests (margin, bound and measurement code, stimulus, netlists) and ends with `N passed, N failed`. |
+| `make test` | Runs the project's own tests (margin, bound and measurement code, stimulus, netlists, the model, the self-test benches' scripts, the flow's and the plots' readers) and ends with `N passed, N failed`. |
 | `make margins_300` | Runs 300 fixed-seed samples of `butterfly` at sf_hot and ff_hot and prints mean, sigma, mean minus 6.4 sigma and its lower 95% bound, the lower end of the Student's t interval of the mean less 6.4 times the upper end of Bonett's interval of the sigma, after E. Baravelli, L. De Marchi, N. Speciale, "VDD scalability of FinFET SRAMs: Robustness of different design options against LER-induced variations", Section 3.2. About 3 minutes. |
 | `make active_blocks` | Runs the active stimulus at tt on a copy of the top netlist with a supply for each block, prints each block's current, and runs it again at `reltol=1e-4`. About 10 minutes. |
 | `make crossings` | Runs `butterfly` and `sense_offset` at the seven crossings of the ranges, `standby` at the two fast ones, and `readwrite` at the slowest and fastest. About 30 minutes on 8 cores; `doc/crossings.md` records a run. |
 | `make layout_png` | Draws `doc/sram_array_layout.png` with the klayout module of `$PYTHON_EXE`. |
+| `make model_params` | Runs the `model` bench at the five corners, two at a time, and copies each corner's parameter file into `model/params/`. About 30 minutes. |
+| `make model_aliases` | Runs the checkerboard on the model with each address bit tied to 0 and to 1, and lists the aliases that it catches and misses. |
+| `make march_cosim` | Runs `march_cosim` at tt, the March C- over eight words with the controller in d_cosim. About 22 minutes on one core. |
+| `make march_cosim_forced` | Runs the same March with one cell shorted to the supply, which must print `passed = 0`. About 22 minutes; CI does not run it. |
+| `make bist_flow` | Takes the self-test wrapper through the kit's OpenROAD flow and prints its slack, routing violations and area. About 90 s on 2 cores. |
+| `make plots` | Runs `butterfly` at sf_hot (nominal and 300 samples) and `readwrite` at ss_cold, then draws the datasheet's pictures into `doc/` with matplotlib and the klayout module, which it installs from PyPI into `build/plots/venv`. About 20 minutes. |
 | `make off_current` | Prints the off current of single nfet_01v8 and pfet_01v8 devices at ff_hot, the figures that the sizing notes quote. |
 | `signoff run signoff/sram64x4.toml` | The whole sign-off of the macro, every bench at every corner. |
 | `signoff run signoff/sram_array.toml` | DRC, LVS and extraction of the drawn cells, the array's leakage, and the layout fault. |
@@ -232,9 +384,13 @@ column position is `addr[1:0]`.
 | `layout/` | Magic Tcl scripts of the drawn cells and the array. `bitcell_parts.tcl` holds the geometry that the three cells share. |
 | `benches/` | ngspice decks, one a bench. `scripts/stimulus.tcl` types out the checkerboard, active and disturb stimuli from `benches/pattern.txt` and `tcl/pattern.tcl`; `inputs_fixed.spice` and `inputs_rail.spice` scale their logic levels to the inputs' high level. |
 | `tcl/` | Measurement code run after a deck (butterfly margins, read, write, precharge and disturb figures) and the margin bounds of `make margins_300`. |
-| `scripts/` | The generators named above, `block_supplies.tcl` for `make active_blocks`, `layout_png.py` and `margins_300.tcl`. |
+| `scripts/` | The generators named above, `block_supplies.tcl` for `make active_blocks`, `margins_300.tcl`, the command benches (`model_bench.tcl`, `bist_bench.tcl`, `bist_reset.tcl`, `bist_flow.tcl`), `model_aliases.tcl`, and the picture scripts `datasheet_plots.py` and `layout_png.py`. |
+| `model/` | The timed SystemVerilog model and, in `params/`, the parameter files that `make model_params` writes. |
+| `rtl/` | The March C- controller and the self-test wrapper, synthesisable SystemVerilog. |
+| `tb/` | The Icarus testbenches of `bist_bench` and `bist_reset`, and the bench's faulty memory. |
+| `flow/` | Settings, constraints and the port-path report of the OpenROAD flow. |
 | `tests/` | tcltest files, their inputs in `tests/cases/`, and the planted fault patches in `tests/faults/`. |
-| `doc/` | The design review, the log of design failures, the crossings and the picture of the layout. |
+| `doc/` | The datasheet with its pictures, the design review, the log of design failures, the crossings and the record of the d_cosim runs. |
 
 ## Run time
 
