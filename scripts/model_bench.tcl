@@ -147,13 +147,16 @@ if {[catch {
 foreach line [dict get $macro messages] {
     progress "transistors: $line"
 }
+# A wrong read on transistors is a failure of the circuit, not of the run, so
+# the bench goes on and prints a figure that fails the row.
+set transistors_right 1
 if {[dict get $macro reads_ok] != [dict get $macro reads]} {
-    fail "the transistors read [dict get $macro reads_ok] of [dict get $macro reads] words right"
+    progress "transistors: read [dict get $macro reads_ok] of [dict get $macro reads] words right"
+    set transistors_right 0
+} elseif {![dict exists $macro access_ns]} {
+    progress "transistors: [dict get $macro access_failures] output edges never came"
+    set transistors_right 0
 }
-if {![dict exists $macro access_ns]} {
-    fail "no access time on transistors, [dict get $macro access_failures] output edges never came"
-}
-set transistor_access_ns [dict get $macro access_ns]
 
 # segments and split of the read with the smallest split
 foreach read [dict get $path reads] {
@@ -171,11 +174,13 @@ if {$clk_to_wle_ns <= 0 || $wle_to_sae_ns <= 0} {
 }
 
 # sense enable to data out, the bitlines split as at sae
-# A split below 1 mV is taken as 1 mV, so that the sense run still resolves;
-# the model then rejects the read on its split anyway.
+# A split below 30 mV is run at 30 mV, because the latch may not resolve
+# at a split of a few mV (or of the wrong sign) within the run. The model
+# rejects such a read on its split anyway, since its limit is 30 mV plus
+# 6.4 offset sigma.
 progress "sense run at the measured split"
 compose model_sense.sp model_sense.sp $env(SIGNOFF_HEADER)
-set sense_split [expr {max($split_mv, 1.0)}]
+set sense_split [expr {max($split_mv, 30.0)}]
 set channel [open model_sense.sp r]
 set text [read $channel]
 close $channel
@@ -289,6 +294,16 @@ puts [format "split_mv = %.2f" $split_mv]
 puts [format "offset_sigma_mv = %.3f" $offset_sigma_mv]
 puts [format "split_needed_mv = %.2f" [expr {6.4 * $offset_sigma_mv + 30.0}]]
 puts [format "standby_ua = %.5f" $standby_ua]
+if {!$transistors_right} {
+    progress "the transistors read a wrong word, so they give no access time to agree with; the error is printed as 1000 %, which fails the row"
+    if {[dict get $model_read unknown]} {
+        progress "the model's read came out unknown as well"
+    }
+    puts "access_error_pct = 1000"
+    puts [format "spice_s = %.1f" $spice_seconds]
+    exit 0
+}
+set transistor_access_ns [dict get $macro access_ns]
 puts [format "transistor_access_ns = %.4f" $transistor_access_ns]
 if {[dict get $model_read unknown]} {
     progress "the model's read came out unknown or wrong, so the error is printed as 1000 %, which fails the row"

@@ -41,12 +41,11 @@ every cell through four pins.
 ## Results
 
 The figures below come from one run, `signoff run signoff/sram64x4.toml`
-inside `.ci/run`, in a fresh clone of the commit "Report the current of each
-block and the run time, and record the three attempts at a shorter CI". The bit cell
+inside `.ci/run`, in a fresh clone of the commit "Let the model bench print a failing figure when the transistors read a wrong word, and run the sense block at 30 mV or more". The bit cell
 and the array (with its replica column and dummy row) are the extracted
 layout, capacitance only; the periphery is its schematic with the estimated
 wire loads of `spice/sram_wireloads.spice`, `spice/sram_decoder.spice` and
-`spice/sram_control.spice`. No figure comes from a model. Margins are at
+`spice/sram_control.spice`. No figure in this table comes from the model. Margins are at
 1.62 V over 40 fixed-seed mismatch samples at each corner. One bench at one
 corner runs again with `signoff sim signoff/sram64x4.toml BENCH --corner C`.
 
@@ -77,6 +76,11 @@ The goals, mean minus 6.4 sigma at the worst corner, from the same run: read
 SNM 281.5 mV (at least 90), write margin 648.6 mV (at least 150), and sense
 margin 82.7 mV (at least 30, the split at ff_hot less 6.4 times its offset
 sigma). All three are met.
+
+That run ended SIGNOFF PASS for `signoff/sram64x4.toml`: its 18 binding
+rows (12 locked, 6 from the design review) met at every corner they name,
+the three goals met, and its three planted faults caught. `signoff/sram_array.toml` ended
+SIGNOFF PASS as well, with its layout fault caught.
 
 The active current by block, from one run of `make active_blocks` at tt (the
 same stimulus on a copy of the top netlist with a supply for each block,
@@ -118,10 +122,10 @@ lower bound above its goal:
 
 ## Model and self-test
 
-The rows of the model and the self-test logic, from single runs of each bench
-with `signoff sim` (named in the last column), before the CI run:
+The rows of the model and the self-test logic come from the same CI run. The
+last column names an earlier run that gave the same figure.
 
-| Row | Bench | Limit | Figure | Source | Run |
+| Row | Bench | Limit | Figure | Source | Earlier run |
 |---|---|---|---|---|---|
 | `model_access_agreement` (%) | model | at most 15 at every corner | 3.79 / 6.35 / 2.57 / 3.92 / 5.69 at tt / ss_cold / ff_hot / sf_hot / fs_cold | model against the extracted array and schematic periphery | `make model_params` at the commit "Switch the model bench's inputs as the checkerboard benches do, so that its split at ss_cold is the checkerboard's smallest" |
 | `march_cosim_tt` | march_cosim | at least 1 | 1 | controller in d_cosim, extracted array, schematic periphery | `signoff sim ... march_cosim --corner tt` at the commit "Form the March verdict with gt and lt, which the control language does not take for a redirection" |
@@ -247,7 +251,7 @@ pins are ports: the outputs to the macro must hold from 0.5 ns before to
 0.5 ns after the rising edge, and `dout` arrives after the slowest corner's
 model access time for setup and the fastest corner's for hold. The worst
 setup and hold paths are the recovery and removal of `rst_n`. The paths from
-`dout` keep 16.12 ns of setup slack and 1.49 ns of hold slack.
+`dout` keep 16.13 ns of setup slack and 1.49 ns of hold slack.
 
 ### Planted faults
 
@@ -396,14 +400,16 @@ column position is `addr[1:0]`.
 
 Every whole-macro run simulates about 2,600 transistors, 1,728 of them in the
 extracted array, at about 65 ms a time point, and a cycle takes about 250
-points with the tightened truncation test. In the CI run named above the
-`readwrite` and `droop` runs took 1,021 to 1,161 s of analysis each,
-`disturb` and `disturb_droop` 539 to 645 s each, and `sense_offset` about
-10 s a sample, in eight transients of about 1.2 s each (the analysis time
-that ngspice prints covers only the last of them). `signoff run
-signoff/sram64x4.toml` took 2,861 s and the whole CI 2,892 s on 8 cores, past
-the 30 minutes that CI aims at; the bench runs alone sum to about 19,200 s.
-A looser truncation test, device bypass and a shorter offset run were tried
-and not taken, because each moved the sense point or risked an unresolved
-latch (`doc/failures.md`, "CI over its 30 minutes"), so the run time stays
-open in `signoff/pending`.
+points with the tightened truncation test. In the clean-clone CI run at the
+commit "Report the model and the self-test logic, and take their rows off the
+pending list", the `readwrite` and `droop` runs took about 1,000 s of analysis
+each, `disturb` and `disturb_droop` 500 to 600 s each, `march_cosim` 1,196 s,
+`sense_offset` about 10 s a sample (the analysis time that ngspice prints
+covers only the last of its eight transients), and the `model` bench about
+420 s of ngspice a corner. `signoff run signoff/sram64x4.toml` took 3,301 s
+and the whole CI 3,334 s on 8 cores, past the 30 minutes that CI aims at; the
+deck runs alone sum to about 19,700 s, and the `model` bench adds about
+2,000 s with as much again for its planted fault. A looser truncation test,
+device bypass and a shorter offset run were tried and not taken, because each
+moved the sense point or risked an unresolved latch (`doc/failures.md`, "CI
+over its 30 minutes"), so the run time stays open in `signoff/pending`.

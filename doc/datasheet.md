@@ -80,11 +80,11 @@ most four cycles), and the error is taken against that read.
 
 | Corner | Slowest read of the pattern on transistors (ns) | Model (ns) | Model bench read on transistors (ns) | Model error (%) |
 |---|---|---|---|---|
-| tt | 1.870 | 1.800 | 1.824 | 1.30 |
-| ss_cold | 2.899 | 2.716 | 2.761 | 1.65 |
-| ff_hot | 1.399 | 1.363 | 1.376 | 0.97 |
-| sf_hot | 2.388 | 2.296 | 2.330 | 1.44 |
-| fs_cold | 2.317 | 2.184 | 2.216 | 1.43 |
+| tt | 1.870 | 1.797 | 1.868 | 3.79 |
+| ss_cold | 2.899 | 2.704 | 2.887 | 6.35 |
+| ff_hot | 1.399 | 1.363 | 1.399 | 2.57 |
+| sf_hot | 2.388 | 2.292 | 2.386 | 3.92 |
+| fs_cold | 2.317 | 2.179 | 2.311 | 5.69 |
 
 The model must agree with the transistors within 15% at every corner.
 
@@ -177,7 +177,11 @@ different design options against LER-induced variations", Section 3.2.
 | Periphery | about 1,900 um2, an estimate | schematic, see below |
 | Self-test controller `sram64x4_bist` | 2,074 um2 of placed cells | OpenROAD flow on sky130_fd_sc_hd |
 
-The periphery is not drawn yet. Its schematics hold 862 transistors (344 in
+![Drawn layout of the array](sram_array_layout.png)
+
+The array, its replica column and its dummy row are drawn in Magic from the
+scripts in `layout/`, and the picture is drawn by `make plots` from the
+layout that `make layout` writes. The periphery is not drawn yet. Its schematics hold 862 transistors (344 in
 the control block, 182 in the decoder and 336 in the columns). The self-test
 controller's routed block holds 1,966 transistors in about 4,400 um2 of core
 at 47% utilization, or 2.2 um2 a transistor, and the estimate applies that
@@ -215,6 +219,19 @@ The controller launches its outputs to the macro on the falling edge of
 It compares `sram_dout` at the rising edge after the read, one period after
 the macro registered it.
 
+The self-test logic is verified by three benches in the sign-off run named
+in the last section:
+
+| Bench | What it runs | Result |
+|---|---|---|
+| `bist_bench` | the wrapper around the timed model (ss_cold parameters), with its operation trace compared to a reference list, then 31 faults injected one at a time into a bench-side memory | 0 failures; 30 of the 31 faults raise `bist_fail` |
+| `bist_reset` | the controller and the muxes alone, after reset, in test mode and in functional mode | 0 unknown or floating outputs |
+| `march_cosim` | the wrapper in ngspice's d_cosim, driving the macro on transistors (extracted array) over eight words at tt | `bist_done` with `bist_fail` low |
+
+The fault that March C- misses is an address inside the range that reaches
+no cell and whose read leaves `dout` unchanged: every read of an element
+after its first expects the value that the read before it returned.
+
 In functional mode the wrapper's mux, with its input and output buffers, lies
 between your logic and the macro. It adds 0.31 ns at the fast corner (early)
 to 2.29 ns at the slow corner (late), 5% derate included, so your logic must
@@ -228,8 +245,8 @@ of sky130_fd_sc_hd, with a 5% derate on every delay and the macro's pins
 constrained as follows: its inputs held from 0.5 ns before to 0.5 ns after
 the rising edge, and `sram_dout` arriving after the slowest corner's access
 time for setup and the fastest corner's for hold. The model's parameter files
-give 2.716 ns (ss_cold) and 1.363 ns (ff_hot). The worst paths below do not
-pass through `sram_dout`, whose paths keep 16.12 ns of setup slack and
+give 2.704 ns (ss_cold) and 1.363 ns (ff_hot). The worst paths below do not
+pass through `sram_dout`, whose paths keep 16.13 ns of setup slack and
 1.49 ns of hold slack.
 
 | Figure | Value | Limit |
@@ -248,16 +265,20 @@ sense offset sigma plus 30 mV returns an unknown word.
 
 | Corner | clk to `wle` (ns) | `wle` to `sae` (ns) | `sae` to `dout` (ns) | Access (ns) | Split at `sae` (mV) | Offset sigma (mV) | Standby (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.9460 | 0.4471 | 0.4067 | 1.800 | 183.13 | 8.548 | 0.00865 |
-| ss_cold | 1.3966 | 0.6957 | 0.6240 | 2.716 | 219.49 | 8.620 | 0.00672 |
-| ff_hot | 0.7259 | 0.3354 | 0.3016 | 1.363 | 167.43 | 7.898 | 0.09289 |
-| sf_hot | 1.1921 | 0.5747 | 0.5294 | 2.296 | 167.58 | 8.352 | 0.01599 |
-| fs_cold | 1.1172 | 0.5570 | 0.5095 | 2.184 | 185.34 | 8.756 | 0.00706 |
+| tt | 0.9423 | 0.4436 | 0.4114 | 1.797 | 151.61 | 8.548 | 0.00865 |
+| ss_cold | 1.3893 | 0.6879 | 0.6263 | 2.704 | 201.62 | 8.620 | 0.00672 |
+| ff_hot | 0.7234 | 0.3333 | 0.3061 | 1.363 | 133.52 | 7.898 | 0.09289 |
+| sf_hot | 1.1882 | 0.5707 | 0.5334 | 2.292 | 147.60 | 8.352 | 0.01599 |
+| fs_cold | 1.1144 | 0.5499 | 0.5151 | 2.179 | 152.63 | 8.756 | 0.00706 |
 
 The model bench measures each parameter on the transistors at its corner,
-with the drawn array extracted and the periphery on its schematics. Every
-split clears the validity condition, 6.4 times the offset sigma plus 30 mV
-(at most 86.0 mV, at fs_cold), by at least 84 mV (at sf_hot).
+with the drawn array extracted and the periphery on its schematics. The
+split and the first two segments come from the read with the smallest split
+that the checkerboard shows (a read of 1 on column 15, beside the replica
+bitline, right after a read of 0 there), and `sae` to `dout` from the sense
+amplifier and output latch alone at that split. Every split clears the
+validity condition, 6.4 times the offset sigma plus 30 mV (at most 86.0 mV,
+at fs_cold), by at least 53 mV (at ff_hot).
 
 ## Where the figures come from
 
@@ -266,11 +287,11 @@ the timing table. Every other figure comes from transistors or from the flow.
 
 | Figures | Run | Netlist |
 |---|---|---|
-| Function, access time, bitline split, currents, 40-sample margins and offset | `signoff run signoff/sram64x4.toml` inside `.ci/run`, in a fresh clone of the commit "Report the current of each block and the run time, and record the three attempts at a shorter CI" | extracted bit cell and array (capacitance only), schematic periphery with estimated wire loads |
+| Function, access time, bitline split, currents, 40-sample margins and offset, the model's error, the self-test rows | `signoff run signoff/sram64x4.toml` inside `.ci/run`, in a fresh clone of the commit "Let the model bench print a failing figure when the transistors read a wrong word, and run the sense block at 30 mV or more", which ended SIGNOFF PASS | extracted bit cell and array (capacitance only), schematic periphery with estimated wire loads |
 | Current by block | `make active_blocks` at tt, at the commit "Run make active_blocks twice in one loop with no reset between, which had dropped the tolerance of the second run" | extracted array, schematic periphery |
 | 300-sample margins and their bounds | `make margins_300` at the commit "Merge the benches of the offset on the real column, the disturb runs, the drooping inputs and the fair active stimulus" | extracted bit cell |
 | Cell and array areas | `make layout` and `signoff run signoff/sram_array.toml` | drawn layout |
 | Plots | `make plots`, at the commit named in each plot's footnote | as each footnote says |
-| Model parameters and the model's error | `make model_params` at the commit "Give the alias misses' reasons where make model_aliases prints them" | model, with parameters from transistor runs on the extracted array and schematic periphery |
-| Self-test controller | `make bist_flow`, with the parameter files of that `make model_params`, at the commit "Cite the crossings record by its title in the datasheet"; port paths in `6_port_paths.rpt` of its reports | OpenROAD flow, routed |
+| Model parameters (`model/params/`) | `make model_params` at the commit "Switch the model bench's inputs as the checkerboard benches do, so that its split at ss_cold is the checkerboard's smallest", equal to those of the CI run | model, with parameters from transistor runs on the extracted array and schematic periphery |
+| Self-test controller | `bist_flow` in the same CI run, with the committed parameter files; port paths in `6_port_paths.rpt` of its reports | OpenROAD flow, routed |
 | Periphery area estimate | transistor count of the periphery's netlists, and the placed block of `make bist_flow` | schematic |

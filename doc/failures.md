@@ -269,3 +269,18 @@ rising edge, during the access. The bench's inputs now switch as the
 checkerboard's do, and its split is 151.6, 201.6, 133.5, 147.6 and
 152.6 mV at tt, ss_cold, ff_hot, sf_hot and fs_cold, against 149.4, 197.8,
 133.2, 145.7 and 154.8 mV in the checkerboard.
+
+## The sense enable fault stopped the model bench
+
+Once the model bench read the smallest-split word, the planted sense enable
+fault (the `sae` gates fed from the dummy word line) made the transistors
+misread bit 3 of word 59 at tt: the split fell to about 15 mV, and column 15
+loses some 50 mV more to the replica bitline. The bench stopped with an
+error on the wrong word, so `signoff run` saw no figure at any corner and did
+not count the fault as caught. A wrong word on transistors is a failure of
+the circuit, not of the run, so the bench now goes on, says which words were
+wrong, and prints an agreement error of 1000 %, which fails the row. Under
+the fault the split of word 59 came out at -52 mV, and the sense block run,
+which took any split below 1 mV as 1 mV, did not resolve. It now runs a split
+below 30 mV at 30 mV, since the model rejects such a read whatever the offset
+sigma. The clean run, whose smallest split is 133 mV, is unchanged.
