@@ -412,4 +412,9 @@ deck runs alone sum to about 19,700 s, and the `model` bench adds about
 2,000 s with as much again for its planted fault. A looser truncation test,
 device bypass and a shorter offset run were tried and not taken, because each
 moved the sense point or risked an unresolved latch (`doc/failures.md`, "CI
-over its 30 minutes"), so the run time stays open in `signoff/pending`.
+over its 30 minutes"), so the run time stays open in `signoff/pending`. In
+the next clean-clone run, at the commit "Let the model bench print a failing
+figure when the transistors read a wrong word, and run the sense block at
+30 mV or more", the planted sense enable fault ran the whole model bench at
+five corners, so the fault check took 1,239 s, `signoff run
+signoff/sram64x4.toml` 4,383 s and the whole CI 4,416 s.
