@@ -197,7 +197,8 @@ bist_flow:
 
 # datasheet plots
 # The readwrite run at ss_cold takes about 20 minutes on one core, so it runs
-# beside the two butterfly runs, and at most two runs go at once.
+# beside the butterfly runs. The histogram takes the sf_hot samples of
+# make margins_300, so that it and the datasheet's bounds come from one run.
 PLOTS := build/plots
 PLOT_PYTHON := $(PLOTS)/venv/bin/python
 MATPLOTLIB := matplotlib==3.11.2
@@ -216,9 +217,9 @@ plot_runs: netlists layout
 	 echo "plots: butterfly at sf_hot, nominal"; \
 	 signoff sim signoff/sram64x4.toml butterfly --corner sf_hot --samples 0 -j 1 \
 	   --out $(PLOTS)/butterfly_sf_hot || status=1; \
-	 echo "plots: butterfly at sf_hot, 300 samples"; \
-	 signoff sim signoff/sram64x4.toml butterfly --corner sf_hot --samples 300 -j 1 \
-	   --out $(PLOTS)/butterfly_300_sf_hot || status=1; \
+	 echo "plots: the 300 samples of make margins_300"; \
+	 $(MAKE) --no-print-directory margins_300 || status=1; \
+	 ln -sfn ../margins_300/sf_hot $(PLOTS)/butterfly_300_sf_hot; \
 	 wait $$readwrite || status=1; \
 	 tail -n 12 $(PLOTS)/readwrite_ss_cold.log; \
 	 exit $$status

@@ -196,11 +196,11 @@ set sae_to_dout_fall_ns [figure $log sae_to_dout_fall_ns model_sense.sp]
 set sae_to_dout_ns [expr {max($sae_to_dout_rise_ns, $sae_to_dout_fall_ns)}]
 progress [format "sae to dout %.3f ns rising, %.3f ns falling" $sae_to_dout_rise_ns $sae_to_dout_fall_ns]
 
-# standby current after a known write
+# standby current, from the standby bench's own deck
 progress "standby run"
-compose model_standby.sp model_standby.sp $env(SIGNOFF_HEADER)
-set log [run_spice model_standby.sp]
-set standby_ua [figure $log standby_ua model_standby.sp]
+compose standby.sp standby.sp $env(SIGNOFF_HEADER)
+set log [run_spice standby.sp]
+set standby_ua [figure $log idd_ua standby.sp]
 progress [format "standby %.4f uA" $standby_ua]
 
 # sense-amplifier offset, 40 fixed-seed mismatch samples

@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl pattern.tcl]
+source [file join $root tcl stimulus.tcl]
 
 if {$argc != 2} {
     puts stderr "usage: tclsh scripts/stimulus.tcl PATTERN_FILE OUTPUT_FOLDER"
@@ -11,85 +12,6 @@ lassign $argv pattern_path output_folder
 if {![file isdirectory $output_folder]} {
     puts stderr "stimulus: output folder '$output_folder' does not exist"
     exit 2
-}
-
-# format one PWL source
-# Levels are 0 or 1 a cycle, and change at the falling edge before the cycle.
-proc pwl_source {pin levels final} {
-    set half [expr {$pattern::edge_ns / 2.0}]
-    set points [list "0 [level_text [lindex $levels 0]]"]
-    set previous [lindex $levels 0]
-    set cycle 0
-    foreach level [concat [lrange $levels 1 end] [list $final]] {
-        incr cycle
-        if {$level != $previous} {
-            set change [expr {[pattern::edge_ns $cycle] - $pattern::period_ns / 2.0}]
-            lappend points [format "%.3fn %s" [expr {$change - $half}] [level_text $previous]]
-            lappend points [format "%.3fn %s" [expr {$change + $half}] [level_text $level]]
-            set previous $level
-        }
-    }
-    return [format_source $pin $points]
-}
-
-# format one PWL source that holds each level only inside the input window
-# The plan's window is 0.5 ns before to 0.5 ns after each rising edge. Each
-# level is in place when the window opens and stays until it closes; between
-# windows the input carries the complement of the next level, so every cycle
-# tests setup and every cycle that repeats a level tests hold.
-set setup_ns 0.5
-set hold_ns 0.5
-proc window_source {pin levels final} {
-    set edge $pattern::edge_ns
-    set current [lindex $levels 0]
-    set points [list "0 [level_text $current]"]
-    set cycles [llength $levels]
-    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-        set level [lindex $levels $cycle]
-        set opens [expr {[pattern::edge_ns $cycle] - $::setup_ns}]
-        if {$level != $current} {
-            lappend points [format "%.3fn %s" [expr {$opens - $edge}] [level_text $current]]
-            lappend points [format "%.3fn %s" $opens [level_text $level]]
-            set current $level
-        }
-        set gap [expr {$cycle + 1 < $cycles ? ![lindex $levels $cycle+1] : $final}]
-        set closes [expr {[pattern::edge_ns $cycle] + $::hold_ns}]
-        if {$gap != $current} {
-            lappend points [format "%.3fn %s" $closes [level_text $current]]
-            lappend points [format "%.3fn %s" [expr {$closes + $edge}] [level_text $gap]]
-            set current $gap
-        }
-    }
-    return [format_source $pin $points]
-}
-
-proc level_text {level} {
-    return [expr {$level ? "1" : "0"}]
-}
-
-# format the level source of a pin
-proc format_source {pin points} {
-    set lines [list "V${pin}_level ${pin}_level 0 PWL("]
-    foreach point $points {
-        lappend lines "+ $point"
-    }
-    lappend lines "+ )"
-    return [join $lines "\n"]
-}
-
-# format the clock
-proc clock_source {cycles} {
-    set half [expr {$pattern::edge_ns / 2.0}]
-    set points [list "0 0"]
-    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-        set rise [pattern::edge_ns $cycle]
-        set fall [expr {$rise + $pattern::period_ns / 2.0}]
-        lappend points [format "%.3fn 0" [expr {$rise - $half}]]
-        lappend points [format "%.3fn 1" [expr {$rise + $half}]]
-        lappend points [format "%.3fn 1" [expr {$fall - $half}]]
-        lappend points [format "%.3fn 0" [expr {$fall + $half}]]
-    }
-    return [format_source clk $points]
 }
 
 # wrap a note into comment lines
@@ -135,11 +57,11 @@ proc write_stimulus {path title source_note timing operations notes} {
     puts $channel [format "* %d cycles of %.0f ns, first rising edge at %.0f ns, %.0f ps edges." \
         $cycles $pattern::period_ns $pattern::first_edge_ns [expr {$pattern::edge_ns * 1000}]]
     if {$timing eq "window"} {
-        set source window_source
+        set source stimulus::window_source
         puts $channel [format "* Inputs hold each level only from %.1f ns before to %.1f ns after its edge\n* and carry the complement of the next level in between." \
-            $::setup_ns $::hold_ns]
+            $stimulus::setup_ns $stimulus::hold_ns]
     } elseif {$timing eq "mid"} {
-        set source pwl_source
+        set source stimulus::pwl_source
         puts $channel "* Inputs change at the falling edge before their cycle."
     } else {
         error "stimulus: unknown input timing '$timing'"
@@ -148,7 +70,7 @@ proc write_stimulus {path title source_note timing operations notes} {
     foreach line [wrap $notes] {
         puts $channel "* $line"
     }
-    puts $channel [clock_source $cycles]
+    puts $channel [stimulus::clock_source $cycles]
     puts $channel [$source cen $cen 1]
     puts $channel [$source wen $wen [lindex $wen end]]
     for {set bit 0} {$bit < 6} {incr bit} {

@@ -15,6 +15,22 @@ proc readwrite::sbl {bit} { return "v(xsram.xcolumns.sbl$bit)" }
 proc readwrite::sblb {bit} { return "v(xsram.xcolumns.sblb$bit)" }
 proc readwrite::wordline {row} { return "v(xsram.wl$row)" }
 
+# split of each bit at a time, in mV
+# Each is signed so that a bitline pair split the wrong way for the data
+# reads negative.
+proc readwrite::splits {table time data} {
+    set result {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set difference [expr {[waveform::value_at $table [sbl $bit] $time] \
+            - [waveform::value_at $table [sblb $bit] $time]}]
+        if {!(($data >> $bit) & 1)} {
+            set difference [expr {-$difference}]
+        }
+        lappend result [expr {$difference * 1000.0}]
+    }
+    return $result
+}
+
 # measure a run of operations
 # Operations are {cycle kind address data}. The result is a dict of figures
 # and a list of messages about every read that went wrong.
@@ -129,14 +145,7 @@ proc readwrite::analyze {table operations vdd {start_data 0}} {
             lappend messages [format "cycle %d: sense enable never rose" $cycle]
             continue
         }
-        for {set bit 0} {$bit < 4} {incr bit} {
-            set difference [expr {[waveform::value_at $table [sbl $bit] $sense_time] \
-                - [waveform::value_at $table [sblb $bit] $sense_time]}]
-            if {!(($data >> $bit) & 1)} {
-                set difference [expr {-$difference}]
-            }
-            lappend splits [expr {$difference * 1000.0}]
-        }
+        lappend splits {*}[splits $table $sense_time $data]
     }
 
     set words_ok 0

@@ -58,8 +58,24 @@ test clean {the ideal macro passes and only the listed escape is missed} -body {
     list $status [figures $output] [regexp -line {^bist_bench: missed: no_cell_reads_last$} $output]
 } -result {0 {faults_run 31 faults_detected 30 faults_missed 1 failures 0} 1}
 
+# copy the ideal stand-in with bit 0 of every write stuck at 0
+proc stuck_macro {} {
+    set channel [open [file join $::cases bist_stand_in_macro.sv] r]
+    set text [read $channel]
+    close $channel
+    if {![regsub {cells\[addr\] <= din;} $text {cells[addr] <= din \& 4'b1110;} text]} {
+        error "the ideal stand-in has no write of din to change"
+    }
+    file mkdir $::work
+    set path [file join $::work stand_in_stuck.sv]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 test stuck-macro {a macro with a stuck bit fails the clean run and its reads} -body {
-    lassign [bist_bench --model [file join $cases bist_stand_in_stuck.sv]] status output
+    lassign [bist_bench --model [stuck_macro]] status output
     list $status [dict get [figures $output] failures] \
         [regexp {model run: bist_done 1, bist_fail 1, 640 operations, 128 differ} $output]
 } -result {0 129 1}

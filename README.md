@@ -320,7 +320,7 @@ SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 | `make march_cosim` | Runs `march_cosim` at tt, the March C- over eight words with the controller in d_cosim. About 22 minutes on one core. |
 | `make march_cosim_forced` | Runs the same March with one cell shorted to the supply, which must print `passed = 0`. About 22 minutes; CI does not run it. |
 | `make bist_flow` | Takes the self-test wrapper through the kit's OpenROAD flow and prints its slack, routing violations and area. About 90 s on 2 cores. |
-| `make plots` | Runs `butterfly` at sf_hot (nominal and 300 samples) and `readwrite` at ss_cold, then draws the datasheet's pictures into `doc/` with matplotlib and the klayout module, which it installs from PyPI into `build/plots/venv`. About 20 minutes. |
+| `make plots` | Runs `butterfly` at sf_hot (nominal), `make margins_300` and `readwrite` at ss_cold, then draws the datasheet's pictures into `doc/` with matplotlib and the klayout module, which it installs from PyPI into `build/plots/venv`. About 20 minutes. |
 | `make off_current` | Prints the off current of single nfet_01v8 and pfet_01v8 devices at ff_hot, the figures that the sizing notes quote. |
 | `signoff run signoff/sram64x4.toml` | The whole sign-off of the macro, every bench at every corner. |
 | `signoff run signoff/sram_array.toml` | DRC, LVS and extraction of the drawn cells, the array's leakage, and the layout fault. |
