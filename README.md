@@ -127,7 +127,7 @@ last column names an earlier run that gave the same figure.
 
 | Row | Bench | Limit | Figure | Source | Earlier run |
 |---|---|---|---|---|---|
-| `model_access_agreement` (%) | model | at most 15 at every corner | 3.79 / 6.35 / 2.57 / 3.92 / 5.69 at tt / ss_cold / ff_hot / sf_hot / fs_cold | model against the extracted array and schematic periphery | `make model_params` at the commit "Switch the model bench's inputs as the checkerboard benches do, so that its split at ss_cold is the checkerboard's smallest" |
+| `model_access_agreement` (%) | model | at most 15 at every corner | 3.79 / 6.35 / 2.57 / 3.92 / 5.69 at tt / ss_cold / ff_hot / sf_hot / fs_cold | model against the extracted array and schematic periphery | the model bench at the commit "Take the model bench's standby, sense column, input sources and split from the benches that already had them" |
 | `march_cosim_tt` | march_cosim | at least 1 | 1 | controller in d_cosim, extracted array, schematic periphery | `signoff sim ... march_cosim --corner tt` at the commit "Form the March verdict with gt and lt, which the control language does not take for a redirection" |
 | `bist_bench` (failures) | bist_bench | at most 0 | 0, and 30 of 31 injected faults raised `bist_fail` | model at ss_cold | `signoff sim ... bist_bench` at the commit "Merge the timed model, its command bench, the alias check and the sense enable fault" |
 | `bist_reset` (unknown outputs) | bist_reset | at most 0 | 0 | RTL | `signoff sim ... bist_reset` at the commit "Merge the self-test logic's OpenROAD flow, the datasheet plots and the datasheet draft" |
@@ -159,21 +159,21 @@ unknown).
 
 | Corner | `clk` to `wle` (ns) | `wle` to `sae` (ns) | `sae` to `dout` (ns) | Model access (ns) | Transistor access (ns) | Error (%) | Split at `sae` (mV) | Split needed (mV) | Offset sigma (mV) | Standby (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.9423 | 0.4436 | 0.4114 | 1.797 | 1.868 | 3.79 | 151.61 | 84.70 | 8.548 | 0.00865 |
-| ss_cold | 1.3893 | 0.6879 | 0.6263 | 2.704 | 2.887 | 6.35 | 201.62 | 85.17 | 8.620 | 0.00672 |
-| ff_hot | 0.7234 | 0.3333 | 0.3061 | 1.363 | 1.399 | 2.57 | 133.52 | 80.54 | 7.898 | 0.09289 |
-| sf_hot | 1.1882 | 0.5707 | 0.5334 | 2.292 | 2.386 | 3.92 | 147.60 | 83.45 | 8.352 | 0.01599 |
-| fs_cold | 1.1144 | 0.5499 | 0.5151 | 2.179 | 2.311 | 5.69 | 152.63 | 86.04 | 8.756 | 0.00706 |
+| tt | 0.9423 | 0.4436 | 0.4114 | 1.797 | 1.868 | 3.79 | 151.61 | 84.70 | 8.548 | 0.00477 |
+| ss_cold | 1.3893 | 0.6879 | 0.6263 | 2.704 | 2.887 | 6.35 | 201.62 | 85.17 | 8.620 | 0.00395 |
+| ff_hot | 0.7234 | 0.3333 | 0.3061 | 1.363 | 1.399 | 2.57 | 133.52 | 80.54 | 7.898 | 0.08961 |
+| sf_hot | 1.1882 | 0.5707 | 0.5334 | 2.292 | 2.386 | 3.92 | 147.60 | 83.45 | 8.352 | 0.01310 |
+| fs_cold | 1.1144 | 0.5499 | 0.5151 | 2.179 | 2.311 | 5.69 | 152.63 | 86.04 | 8.756 | 0.00393 |
 
-The table comes from `make model_params` at the commit "Switch the model
-bench's inputs as the checkerboard benches do, so that its split at ss_cold
-is the checkerboard's smallest". The model access is the model's, in Icarus.
+The table comes from the model bench at the five corners (`signoff sim
+signoff/sram64x4.toml model`, which `make model_params` runs) at the commit
+"Take the model bench's standby, sense column, input sources and split from the benches that already had them". The model access is the model's, in Icarus.
 Every other column comes from the transistors, with the drawn array extracted
 and the periphery on its schematics. The model reads 2.6% to 6.4% fast,
 mostly because `sae` to `dout` on bit 3 of column 15 is slower in the whole
-macro than in the sense block run at the same split. The standby figure comes
-from a 2 us run and is a little above the 20 us `standby` bench's at ff_hot
-(0.0929 against 0.0896 uA).
+macro than in the sense block run at the same split. The standby figure is
+that of the `standby` bench's own deck at the corner (the higher of the two
+parked clock levels after 10 us each).
 
 The `model` bench runs four cycles on the whole macro at its corner (write
 word 63 as `0101`, write word 59 as `1010`, read 63, read 59, over a
@@ -184,7 +184,7 @@ from a read of 1 there, and the read before it leaves a 0 on the same column.
 `clk` to `wle`, `wle` to `sae` and the split come from that read. `sae` to
 `dout` comes from a run of the sense amplifier and output latch alone at that
 split, the offset sigma from 40 fixed-seed samples (the same as those of
-`sense_offset`), and the standby current from a run of the macro. The bench
+`sense_offset`), and the standby current from the `standby` deck. The bench
 writes the parameter file, runs the same four cycles on the model in Icarus,
 and prints the error of the model's slower read against the slower read on the transistors (clock to the last bit of `dout`).
 

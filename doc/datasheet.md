@@ -265,11 +265,11 @@ sense offset sigma plus 30 mV returns an unknown word.
 
 | Corner | clk to `wle` (ns) | `wle` to `sae` (ns) | `sae` to `dout` (ns) | Access (ns) | Split at `sae` (mV) | Offset sigma (mV) | Standby (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.9423 | 0.4436 | 0.4114 | 1.797 | 151.61 | 8.548 | 0.00865 |
-| ss_cold | 1.3893 | 0.6879 | 0.6263 | 2.704 | 201.62 | 8.620 | 0.00672 |
-| ff_hot | 0.7234 | 0.3333 | 0.3061 | 1.363 | 133.52 | 7.898 | 0.09289 |
-| sf_hot | 1.1882 | 0.5707 | 0.5334 | 2.292 | 147.60 | 8.352 | 0.01599 |
-| fs_cold | 1.1144 | 0.5499 | 0.5151 | 2.179 | 152.63 | 8.756 | 0.00706 |
+| tt | 0.9423 | 0.4436 | 0.4114 | 1.797 | 151.61 | 8.548 | 0.00477 |
+| ss_cold | 1.3893 | 0.6879 | 0.6263 | 2.704 | 201.62 | 8.620 | 0.00395 |
+| ff_hot | 0.7234 | 0.3333 | 0.3061 | 1.363 | 133.52 | 7.898 | 0.08961 |
+| sf_hot | 1.1882 | 0.5707 | 0.5334 | 2.292 | 147.60 | 8.352 | 0.01310 |
+| fs_cold | 1.1144 | 0.5499 | 0.5151 | 2.179 | 152.63 | 8.756 | 0.00393 |
 
 The model bench measures each parameter on the transistors at its corner,
 with the drawn array extracted and the periphery on its schematics. The
@@ -292,6 +292,6 @@ the timing table. Every other figure comes from transistors or from the flow.
 | 300-sample margins and their bounds | `make margins_300` at the commit "Merge the benches of the offset on the real column, the disturb runs, the drooping inputs and the fair active stimulus" | extracted bit cell |
 | Cell and array areas | `make layout` and `signoff run signoff/sram_array.toml` | drawn layout |
 | Plots | `make plots`, at the commit named in each plot's footnote | as each footnote says |
-| Model parameters (`model/params/`) | `make model_params` at the commit "Switch the model bench's inputs as the checkerboard benches do, so that its split at ss_cold is the checkerboard's smallest", equal to those of the CI run | model, with parameters from transistor runs on the extracted array and schematic periphery |
+| Model parameters (`model/params/`) | the model bench at the five corners (as `make model_params` runs it) at the commit "Take the model bench's standby, sense column, input sources and split from the benches that already had them", equal to those of the CI run | model, with parameters from transistor runs on the extracted array and schematic periphery |
 | Self-test controller | `bist_flow` in the same CI run, with the committed parameter files; port paths in `6_port_paths.rpt` of its reports | OpenROAD flow, routed |
 | Periphery area estimate | transistor count of the periphery's netlists, and the placed block of `make bist_flow` | schematic |
