@@ -198,22 +198,25 @@ C {lab_pin.sym} 1220 1330 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 1220 1300 0 0 {name=l128 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=M33 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1520 1170 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 1480 1200 0 0 {name=l130 lab=wreb}
+C {lab_pin.sym} 1480 1200 0 0 {name=l130 lab=wdb}
 C {lab_pin.sym} 1520 1230 0 0 {name=l131 lab=hold_bl}
 C {lab_pin.sym} 1520 1200 0 0 {name=l132 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1300 0 0 {name=M34 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1520 1270 0 0 {name=l133 lab=hold_bl}
-C {lab_pin.sym} 1480 1300 0 0 {name=l134 lab=wdb}
+C {lab_pin.sym} 1480 1300 0 0 {name=l134 lab=wreb}
 C {lab_pin.sym} 1520 1330 0 0 {name=l135 lab=sbl}
 C {lab_pin.sym} 1520 1300 0 0 {name=l136 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=M35 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1170 0 0 {name=l137 lab=vdd}
-C {lab_pin.sym} 1780 1200 0 0 {name=l138 lab=wreb}
+C {lab_pin.sym} 1780 1200 0 0 {name=l138 lab=wd}
 C {lab_pin.sym} 1820 1230 0 0 {name=l139 lab=hold_blb}
 C {lab_pin.sym} 1820 1200 0 0 {name=l140 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1300 0 0 {name=M36 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1270 0 0 {name=l141 lab=hold_blb}
-C {lab_pin.sym} 1780 1300 0 0 {name=l142 lab=wd}
+C {lab_pin.sym} 1780 1300 0 0 {name=l142 lab=wreb}
 C {lab_pin.sym} 1820 1330 0 0 {name=l143 lab=sblb}
 C {lab_pin.sym} 1820 1300 0 0 {name=l144 lab=vdd}
 T {M33-M36 pull the high bitline back to vdd through the read mux in a write. The cell drags it to 0.6 V before it flips, and without them it stayed near 0.85 V for the rest of the cycle at ss_cold.} 1480 1360 0 0 0.2 0.2 {}
+T {The data gates M33 M35 sit at the supply and the wre gates M34 M36 at the sense nodes. The data
+register also switches in reads, and with the data gates at the sense nodes each change of wd kicked
+sbl and sblb apart by up to 74 mV just before precharge let go (ff_hot).} 1480 1420 0 0 0.2 0.2 {}
