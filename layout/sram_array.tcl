@@ -2,7 +2,11 @@
 
 # Replica cells that pull rbl, counted from the top of the replica column.
 # Keep this equal to pulling_cells in scripts/sram_array.tcl.
-set pulling_cells 4
+# One cell sets sae about 135 ps (ff_hot) to 300 ps (ss_cold) after the read
+# word line, so that the latch nodes hold well over 6.4 offset sigma when the
+# tail starts to conduct. With four, sae rose within 50 ps of the word line
+# at ff_hot and the latch still held the wrong sign on column 15.
+set pulling_cells 1
 
 source [file join [file dirname [info script]] bitcell_parts.tcl]
 set rows 16
@@ -89,13 +93,23 @@ for {set row $first_pulling} {$row < $rows} {incr row} {
 # only then turns down to the pulling cells, so that it rises like wl0..wl15.
 # Its 88.6 um of metal 2 (0.26 um, 0.125 ohm/sq) are 341 squares, and the
 # metal 1 drop of 2.72 um a row (0.3 um wide) adds 9 squares for each pulling
-# cell: about 47 ohm to the lowest of 4 pulling cells, against 41 ohm for
-# wl0..wl15.
+# cell: about 44 ohm to the one pulling cell, against 41 ohm for wl0..wl15.
 set dwl_y [flip_y $rows 0.24]
 rect m2 [flip_x $columns 0] [expr {$dwl_y - 0.13}] [flip_x $columns [expr {$m + 2.31}]] [expr {$dwl_y + 0.13}]
 via_pad [flip_x $columns [expr {$m + 2.15}]] $dwl_y
 rect m1 [flip_x $columns [expr {$m + 2.0}]] [expr {[flip_y $first_pulling 0.24] - 0.13}] \
     [flip_x $columns [expr {$m + 2.3}]] [expr {$dwl_y + 0.13}]
+
+# ground shield between bl15 and rbl
+# rbl falls by the whole supply just before sae, and with the two lines side by
+# side its 1.6 fF of coupling pulled bl15 about 70 mV the wrong way in a read
+# of 1 there. A grounded metal 1 track on the column boundary takes that
+# coupling, tied to the ground rail of every row.
+set shield_x [expr {$columns * $width}]
+rect m1 [expr {$shield_x - 0.15}] 0 [expr {$shield_x + 0.15}] [expr {$rows * $height}]
+for {set row 0} {$row < $rows} {incr row} {
+    via_pad $shield_x [flip_y $row 1.17]
+}
 
 # supply straps on the far side, joining every row's rails
 # The dummy row's ground rail crosses the empty corner to reach its strap.

@@ -5,7 +5,7 @@ set columns 16
 
 # Replica cells that pull rbl, counted from the top of the replica column.
 # Keep this equal to pulling_cells in layout/sram_array.tcl.
-set pulling_cells 4
+set pulling_cells 1
 
 # check the arguments
 if {$argc != 1} {
