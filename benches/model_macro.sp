@@ -13,6 +13,9 @@ Vss vss 0 0
 * pins, macro and output loads
 .include harness.spice
 
+* level at which the sense amplifiers start to evaluate
+.include tail_on.spice
+
 * start every cell of the array at data 0
 .include ../spice/sram_array_ic.spice
 
@@ -25,16 +28,23 @@ save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xsram.wle) v(xsram.sae) v(xsra
 + v(xsram.xcolumns.sblb0) v(xsram.xcolumns.sblb1) v(xsram.xcolumns.sblb2) v(xsram.xcolumns.sblb3)
 + v(xsram.wl0) v(xsram.wl1) v(xsram.wl2) v(xsram.wl3) v(xsram.wl4) v(xsram.wl5) v(xsram.wl6) v(xsram.wl7)
 + v(xsram.wl8) v(xsram.wl9) v(xsram.wl10) v(xsram.wl11) v(xsram.wl12) v(xsram.wl13) v(xsram.wl14) v(xsram.wl15)
++ v(xsram.xcolumns.xsense0.latch) v(xsram.xcolumns.xsense1.latch) v(xsram.xcolumns.xsense2.latch) v(xsram.xcolumns.xsense3.latch)
++ v(xsram.xcolumns.xsense0.latchb) v(xsram.xcolumns.xsense1.latchb) v(xsram.xcolumns.xsense2.latchb) v(xsram.xcolumns.xsense3.latchb)
++ v(tail_gate) i(vtail_drain)
 tran 0.5n 100n
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+let tail_current = -i(vtail_drain)
 wrdata model_macro.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xsram.wle) v(xsram.sae) v(xsram.pch_b)
 + v(xsram.xcolumns.sbl0) v(xsram.xcolumns.sbl1) v(xsram.xcolumns.sbl2) v(xsram.xcolumns.sbl3)
 + v(xsram.xcolumns.sblb0) v(xsram.xcolumns.sblb1) v(xsram.xcolumns.sblb2) v(xsram.xcolumns.sblb3)
 + v(xsram.wl0) v(xsram.wl1) v(xsram.wl2) v(xsram.wl3) v(xsram.wl4) v(xsram.wl5) v(xsram.wl6) v(xsram.wl7)
 + v(xsram.wl8) v(xsram.wl9) v(xsram.wl10) v(xsram.wl11) v(xsram.wl12) v(xsram.wl13) v(xsram.wl14) v(xsram.wl15)
++ v(xsram.xcolumns.xsense0.latch) v(xsram.xcolumns.xsense1.latch) v(xsram.xcolumns.xsense2.latch) v(xsram.xcolumns.xsense3.latch)
++ v(xsram.xcolumns.xsense0.latchb) v(xsram.xcolumns.xsense1.latchb) v(xsram.xcolumns.xsense2.latchb) v(xsram.xcolumns.xsense3.latchb)
++ v(tail_gate) tail_current
 
 rusage time totalcputime
 .endc

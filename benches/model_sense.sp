@@ -2,7 +2,7 @@
 
 .include ../spice/sram_control.spice
 
-* smallest split at sae of the whole-macro read, in mV, and the bit read (0 or 1)
+* split of the sense inputs at sae in the whole-macro read, in mV, and the bit read (0 or 1)
 .param split_mv=100
 .param bit_value=1
 

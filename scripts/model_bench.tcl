@@ -160,27 +160,28 @@ if {[dict get $macro reads_ok] != [dict get $macro reads]} {
 
 # segments and split of the read with the smallest split
 foreach read [dict get $path reads] {
-    progress [format "cycle %d, read of address %d: clk to wle %.3f ns, wle to sae %.3f ns, split %.1f mV on bit %d" \
+    progress [format "cycle %d, read of address %d: clk to wle %.3f ns, wle to sae %.3f ns, split %.1f mV on the latch, %.1f mV on the sense inputs at sae, bit %d" \
         [dict get $read cycle] [dict get $read address] [dict get $read clk_to_wle_ns] \
-        [dict get $read wle_to_sae_ns] [dict get $read split_mv] [dict get $read bit]]
+        [dict get $read wle_to_sae_ns] [dict get $read split_mv] [dict get $read sae_split_mv] [dict get $read bit]]
 }
 set worst [dict get $path worst]
 set clk_to_wle_ns [dict get $worst clk_to_wle_ns]
 set wle_to_sae_ns [dict get $worst wle_to_sae_ns]
 set split_mv [dict get $worst split_mv]
+set sae_split_mv [dict get $worst sae_split_mv]
 progress "segments and split from the read of cycle [dict get $worst cycle]"
 if {$clk_to_wle_ns <= 0 || $wle_to_sae_ns <= 0} {
     fail "the read of cycle [dict get $worst cycle] gave a segment of zero or less"
 }
 
-# sense enable to data out, the bitlines split as at sae
+# sense enable to data out, the bitlines split as the sense inputs at sae
 # A split below 30 mV is run at 30 mV, because the latch may not resolve
 # at a split of a few mV (or of the wrong sign) within the run. The model
 # rejects such a read on its split anyway, since its limit is 30 mV plus
 # 6.4 offset sigma.
-progress "sense run at the measured split"
+progress "sense run at the sense inputs' split at sae"
 compose model_sense.sp model_sense.sp $env(SIGNOFF_HEADER)
-set sense_split [expr {max($split_mv, 30.0)}]
+set sense_split [expr {max($sae_split_mv, 30.0)}]
 set channel [open model_sense.sp r]
 set text [read $channel]
 close $channel

@@ -28,13 +28,17 @@ proc model::sigma {values} {
 }
 
 # segments and split of every read on the whole macro
-# The table needs v(clk), v(xsram.wle), v(xsram.sae) and the sense inputs of
-# the four bits. Edges are taken at half the supply. A read's split is the
-# smallest over its bits, signed so that a wrong sign reads negative. The
-# result lists one dict a read, and names the read of the smallest split.
+# The table needs v(clk), v(xsram.wle), v(xsram.sae), the sense inputs and
+# latch nodes of the four bits and the tail probe. Edges are taken at half
+# the supply. A read's split is the smallest over its bits of the latch
+# nodes where the tail starts to conduct, and its sae split that of the sense
+# inputs at half the supply on sae, both signed so that a wrong sign reads
+# negative. The result lists one dict a read, and names the read of the
+# smallest split.
 proc model::read_path {table operations vdd} {
     set half [expr {$vdd / 2.0}]
     set period [expr {$pattern::period_ns * 1e-9}]
+    set tail_on [readwrite::tail_on_level $table]
     set reads {}
     set worst ""
     foreach operation $operations {
@@ -57,15 +61,20 @@ proc model::read_path {table operations vdd} {
             error "model: sae never rose after wle in the read of cycle $cycle"
         }
 
-        # smallest split of the four bits at sae
-        set splits [readwrite::splits $table $sense $data]
+        # smallest split of the four bits
+        set decision [waveform::crossing $table $readwrite::sense $tail_on rise $wordline $next_edge]
+        if {$decision eq ""} {
+            error "model: sae never reached the tail's level after wle in the read of cycle $cycle"
+        }
+        set splits [readwrite::splits $table $decision $data latch]
         set split [tcl::mathfunc::min {*}$splits]
         set split_bit [lsearch -exact -real $splits $split]
+        set sae_split [lindex [readwrite::splits $table $sense $data sense] $split_bit]
 
         set read [dict create cycle $cycle address $address data $data \
             clk_to_wle_ns [expr {($wordline - $clock) * 1e9}] \
             wle_to_sae_ns [expr {($sense - $wordline) * 1e9}] \
-            split_mv $split bit $split_bit]
+            split_mv $split sae_split_mv $sae_split bit $split_bit]
         lappend reads $read
         if {$worst eq "" || $split < [dict get $worst split_mv]} {
             set worst $read

@@ -8,27 +8,59 @@ namespace eval readwrite {
     variable clock v(clk)
     variable sense v(xsram.sae)
     variable precharge v(xsram.pch_b)
+
+    # tail device probe of benches/tail_on.spice
+    # The probe is an nfet_01v8 of the tail's size, 4/0.15, and the sense
+    # amplifier starts to evaluate where sae brings the tail to 100 nA a
+    # square (W/L = 26.7), the device's constant-current threshold.
+    variable tail_gate v(tail_gate)
+    variable tail_current tail_current
+    variable tail_on_amps 2.6667e-6
 }
 
 proc readwrite::dout {bit} { return "v(dout$bit)" }
 proc readwrite::sbl {bit} { return "v(xsram.xcolumns.sbl$bit)" }
 proc readwrite::sblb {bit} { return "v(xsram.xcolumns.sblb$bit)" }
 proc readwrite::wordline {row} { return "v(xsram.wl$row)" }
+proc readwrite::latch {bit} { return "v(xsram.xcolumns.xsense$bit.latch)" }
+proc readwrite::latchb {bit} { return "v(xsram.xcolumns.xsense$bit.latchb)" }
 
 # split of each bit at a time, in mV
-# Each is signed so that a bitline pair split the wrong way for the data
-# reads negative.
-proc readwrite::splits {table time data} {
+# Nodes are sense (sbl, sblb) or latch (latch, latchb). Each split is signed
+# so that a pair split the wrong way for the data reads negative.
+proc readwrite::splits {table time data {nodes sense}} {
+    switch -- $nodes {
+        sense { set pair {sbl sblb} }
+        latch { set pair {latch latchb} }
+        default { error "readwrite: nodes must be sense or latch, not '$nodes'" }
+    }
+    lassign $pair true_node complement_node
     set result {}
     for {set bit 0} {$bit < 4} {incr bit} {
-        set difference [expr {[waveform::value_at $table [sbl $bit] $time] \
-            - [waveform::value_at $table [sblb $bit] $time]}]
+        set difference [expr {[waveform::value_at $table [$true_node $bit] $time] \
+            - [waveform::value_at $table [$complement_node $bit] $time]}]
         if {!(($data >> $bit) & 1)} {
             set difference [expr {-$difference}]
         }
         lappend result [expr {$difference * 1000.0}]
     }
     return $result
+}
+
+# level of sae at which the sense amplifier starts to evaluate
+# The probe's gate ramps up before the first clock edge. The level is the
+# gate voltage at which its drain current first reaches tail_on_amps.
+proc readwrite::tail_on_level {table} {
+    variable tail_gate
+    variable tail_current
+    variable tail_on_amps
+    set times [dict get $table time]
+    set time [waveform::crossing $table $tail_current $tail_on_amps rise \
+        [lindex $times 0] [lindex $times end]]
+    if {$time eq ""} {
+        error "readwrite: the tail probe never reached [format %.3g $tail_on_amps] A"
+    }
+    return [waveform::value_at $table $tail_gate $time]
 }
 
 # measure a run of operations
@@ -50,6 +82,9 @@ proc readwrite::analyze {table operations vdd {start_data 0}} {
     set precharge_margins {}
     set precharge_failures 0
     set previous_data $start_data
+    set sae_splits {}
+    set lead_times {}
+    set tail_on [tail_on_level $table]
     set reads 0
     set reads_ok 0
     array set reads_good {}
@@ -138,14 +173,22 @@ proc readwrite::analyze {table operations vdd {start_data 0}} {
         }
         set previous_data $data
 
-        # split at sense enable, signed so that a wrong sign reads negative
+        # split on the latch nodes where the tail starts to conduct
+        # The sense inputs at half the supply on sae are kept as sae_split_mv.
+        # Both are signed so that a wrong sign reads negative.
+        set decision [waveform::crossing $table $sense $tail_on rise $edge $next_edge]
         set sense_time [waveform::crossing $table $sense $half rise $edge $next_edge]
-        if {$sense_time eq ""} {
+        if {$decision eq "" || $sense_time eq ""} {
             incr sense_failures
             lappend messages [format "cycle %d: sense enable never rose" $cycle]
             continue
         }
-        lappend splits {*}[splits $table $sense_time $data]
+        lappend splits {*}[splits $table $decision $data latch]
+        lappend sae_splits {*}[splits $table $sense_time $data sense]
+        set wordline_up [waveform::crossing $table [wordline $row] $half rise $edge $next_edge]
+        if {$wordline_up ne ""} {
+            lappend lead_times [expr {($decision - $wordline_up) * 1e9}]
+        }
     }
 
     set words_ok 0
@@ -158,8 +201,13 @@ proc readwrite::analyze {table operations vdd {start_data 0}} {
     if {[llength $access_times] > 0 && $access_failures == 0} {
         dict set result access_ns [tcl::mathfunc::max {*}$access_times]
     }
+    dict set result tail_on_v $tail_on
     if {[llength $splits] > 0 && $sense_failures == 0} {
         dict set result split_mv [tcl::mathfunc::min {*}$splits]
+        dict set result sae_split_mv [tcl::mathfunc::min {*}$sae_splits]
+    }
+    if {[llength $lead_times] > 0} {
+        dict set result decision_after_wordline_ns [tcl::mathfunc::min {*}$lead_times]
     }
     dict set result precharge_failures $precharge_failures
     if {[llength $precharge_margins] > 0 && $precharge_failures == 0} {

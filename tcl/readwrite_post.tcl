@@ -52,10 +52,15 @@ foreach line [dict get $result messages] {
 puts "words_ok = [dict get $result words_ok]"
 puts "reads_ok = [dict get $result reads_ok]"
 puts [format "wl_leak_max_mv = %.1f" [dict get $result wl_leak_max_mv]]
+puts [format "tail_on_v = %.3f" [dict get $result tail_on_v]]
 if {[dict exists $result split_mv]} {
     puts [format "split_mv = %.1f" [dict get $result split_mv]]
+    puts [format "sae_split_mv = %.1f" [dict get $result sae_split_mv]]
 } else {
     puts "readwrite_post: no split_mv, sense enable missed [dict get $result sense_failures] reads"
+}
+if {[dict exists $result decision_after_wordline_ns]} {
+    puts [format "decision_after_wordline_ns = %.3f" [dict get $result decision_after_wordline_ns]]
 }
 if {[dict exists $result access_ns]} {
     puts [format "access_ns = %.3f" [dict get $result access_ns]]

@@ -76,10 +76,17 @@ proc synthetic_run {operations {wrong {}}} {
     set names [list time v(clk) v(xsram.sae) v(xsram.pch_b)]
     set columns [list {} [pwl_walk $times $clock] [pwl_walk $times $sense] [pwl_walk $times $precharge]]
     for {set bit 0} {$bit < 4} {incr bit} {
-        lappend names v(dout$bit) v(xsram.xcolumns.sbl$bit) v(xsram.xcolumns.sblb$bit)
-        lappend columns [pwl_walk $times [dict get $dout_points $bit]] \
-            [lrepeat [llength $times] 1.8] [pwl_walk $times [dict get $sblb_points $bit]]
+        set sbl [lrepeat [llength $times] 1.8]
+        set sblb [pwl_walk $times [dict get $sblb_points $bit]]
+        lappend names v(dout$bit) v(xsram.xcolumns.sbl$bit) v(xsram.xcolumns.sblb$bit) \
+            v(xsram.xcolumns.xsense$bit.latch) v(xsram.xcolumns.xsense$bit.latchb)
+        lappend columns [pwl_walk $times [dict get $dout_points $bit]] $sbl $sblb $sbl $sblb
     }
+
+    # tail probe, 100 nA a square at 0.6 V on its gate
+    set gate [lmap time $times {expr {$time < 18.0 ? 0.3 + 0.6 * $time / 18.0 : 0.9}}]
+    lappend names v(tail_gate) tail_current
+    lappend columns $gate [lmap level $gate {expr {2.6667e-6 * 10 ** (($level - 0.6) / 0.08)}}]
     for {set row 0} {$row < 16} {incr row} {
         set points {0 0}
         if {[dict exists $rows $row]} {

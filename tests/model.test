@@ -121,8 +121,10 @@ test model-parameters-7 {no plusarg stops the model} -body {
 
 # segments and split of the whole-macro read
 # Each read is {cycle address data clk_to_wle_ns wle_to_sae_ns splits}, the
-# splits in mV by bit and positive when the bit reads right. Edges are 0.1 ns
-# long, and the bitlines hold their split for the whole read.
+# splits in mV by bit on the latch nodes and positive when the bit reads
+# right. The sense inputs are split 100 mV further. Edges are 0.1 ns long,
+# and both pairs hold their split for the whole read. The tail probe reaches
+# 100 nA a square at 0.6 V.
 proc pwl_at {points time} {
     lassign [lindex $points 0] t0 v0
     if {$time <= $t0} {
@@ -142,15 +144,19 @@ proc pwl_at {points time} {
 proc path_table {reads {sense_missing {}}} {
     set vdd 1.8
     set names {clk xsram.wle xsram.sae}
+    set pairs {}
     for {set bit 0} {$bit < 4} {incr bit} {
+        lappend pairs sbl sblb 100 xsense$bit.latch xsense$bit.latchb 0
         lappend names xsram.xcolumns.sbl$bit xsram.xcolumns.sblb$bit
+        lappend names xsram.xcolumns.xsense$bit.latch xsram.xcolumns.xsense$bit.latchb
     }
     foreach name $names {
         set points($name) {{0 0}}
     }
     for {set bit 0} {$bit < 4} {incr bit} {
-        set points(xsram.xcolumns.sbl$bit) [list [list 0 $vdd]]
-        set points(xsram.xcolumns.sblb$bit) [list [list 0 $vdd]]
+        foreach node [list sbl$bit sblb$bit xsense$bit.latch xsense$bit.latchb] {
+            set points(xsram.xcolumns.$node) [list [list 0 $vdd]]
+        }
     }
     foreach read $reads {
         lassign $read cycle address data clk_to_wle wle_to_sae splits
@@ -165,17 +171,29 @@ proc path_table {reads {sense_missing {}}} {
             set points(xsram.sae) [lrange $points(xsram.sae) 0 end-4]
         }
         for {set bit 0} {$bit < 4} {incr bit} {
-            set low [expr {$vdd - [lindex $splits $bit] / 1000.0}]
-            if {($data >> $bit) & 1} {
-                set levels [list $vdd $low]
-            } else {
-                set levels [list $low $vdd]
-            }
-            foreach side {sbl sblb} level $levels {
-                lappend points(xsram.xcolumns.$side$bit) [list [expr {$edge + 0.5}] $level] \
-                    [list [expr {$edge + 15.0}] $level] [list [expr {$edge + 16.0}] $vdd]
+            foreach {true_node complement_node extra} [list sbl$bit sblb$bit 100 xsense$bit.latch xsense$bit.latchb 0] {
+                set low [expr {$vdd - ([lindex $splits $bit] + $extra) / 1000.0}]
+                if {($data >> $bit) & 1} {
+                    set levels [list $vdd $low]
+                } else {
+                    set levels [list $low $vdd]
+                }
+                foreach node [list $true_node $complement_node] level $levels {
+                    lappend points(xsram.xcolumns.$node) [list [expr {$edge + 0.5}] $level] \
+                        [list [expr {$edge + 15.0}] $level] [list [expr {$edge + 16.0}] $vdd]
+                }
             }
         }
+    }
+
+    # tail probe, ramped before the first edge
+    lappend names tail_gate tail_current
+    set points(tail_gate) {{0 0.3} {18 0.9}}
+    set points(tail_current) {}
+    for {set step 0} {$step <= 180} {incr step} {
+        set time [expr {$step * 0.1}]
+        set level [expr {0.3 + 0.6 * $time / 18.0}]
+        lappend points(tail_current) [list $time [expr {2.6667e-6 * 10 ** (($level - 0.6) / 0.08)}]]
     }
     set times {}
     foreach name $names {
@@ -188,7 +206,7 @@ proc path_table {reads {sense_missing {}}} {
     set columns [list [lmap time $times {expr {$time * 1e-9}}]]
     set vectors [list time]
     foreach name $names {
-        lappend vectors "v($name)"
+        lappend vectors [expr {$name eq "tail_current" ? $name : "v($name)"}]
         lappend columns [lmap time $times {pwl_at $points($name) $time}]
     }
     return [waveform::from_columns $vectors $columns]
@@ -196,8 +214,9 @@ proc path_table {reads {sense_missing {}}} {
 
 proc path_summary {path} {
     set worst [dict get $path worst]
-    format "cycle %d bit %d split %.1f clk_to_wle %.3f wle_to_sae %.3f" [dict get $worst cycle] \
-        [dict get $worst bit] [dict get $worst split_mv] [dict get $worst clk_to_wle_ns] [dict get $worst wle_to_sae_ns]
+    format "cycle %d bit %d split %.1f sae split %.1f clk_to_wle %.3f wle_to_sae %.3f" [dict get $worst cycle] \
+        [dict get $worst bit] [dict get $worst split_mv] [dict get $worst sae_split_mv] \
+        [dict get $worst clk_to_wle_ns] [dict get $worst wle_to_sae_ns]
 }
 
 set path_operations {{0 w 63 5} {1 w 59 10} {2 r 63 5} {3 r 59 10}}
@@ -205,7 +224,7 @@ set path_operations {{0 w 63 5} {1 w 59 10} {2 r 63 5} {3 r 59 10}}
 test model-path-1 {the segments and split come from the read of the smallest split} -body {
     set table [path_table {{2 63 5 0.95 0.45 {200 240 200 290}} {3 59 10 0.94 0.44 {235 195 235 150}}}]
     path_summary [model::read_path $table $path_operations 1.8]
-} -result {cycle 3 bit 3 split 150.0 clk_to_wle 0.940 wle_to_sae 0.440}
+} -result {cycle 3 bit 3 split 150.0 sae split 250.0 clk_to_wle 0.940 wle_to_sae 0.440}
 
 test model-path-2 {every read is listed with its own segments} -body {
     set table [path_table {{2 63 5 0.95 0.45 {200 240 200 290}} {3 59 10 0.94 0.44 {235 195 235 150}}}]
@@ -218,7 +237,7 @@ test model-path-2 {every read is listed with its own segments} -body {
 test model-path-3 {a bit split the wrong way reads negative and is the smallest} -body {
     set table [path_table {{2 63 5 0.95 0.45 {200 -40 200 290}} {3 59 10 0.94 0.44 {235 195 235 150}}}]
     path_summary [model::read_path $table $path_operations 1.8]
-} -result {cycle 2 bit 1 split -40.0 clk_to_wle 0.950 wle_to_sae 0.450}
+} -result {cycle 2 bit 1 split -40.0 sae split 60.0 clk_to_wle 0.950 wle_to_sae 0.450}
 
 test model-path-4 {a read whose sae never rises stops the measure} -body {
     set table [path_table {{2 63 5 0.95 0.45 {200 240 200 290}} {3 59 10 0.94 0.44 {235 195 235 150}}} {3}]

@@ -32,11 +32,14 @@ proc pwl_column {times points} {
 # Cycle 1 reads address 0 (data 5), cycle 2 reads address 4 (data 10).
 # Edges sit at 20, 40 and 60 ns. Arguments give the access of each read, the
 # split of each read, and the height of a bump on word line 5 in cycle 1.
+# The tail probe reaches 100 nA a square at 0.6 V on its gate, so sae crosses
+# that level 1.4667 ns after the edge, and the latch nodes then hold half of
+# the read's split, the sense inputs the whole of it.
 # pch_b rises 0.5 ns after each edge and starts to fall a delay after the
 # selected word line starts to fall. The word line crosses 0.18 V 0.18 ns
 # into its fall and pch_b crosses 1.44 V 0.04 ns into its own, so the margin
 # is the delay less 0.14 ns. Delays on the 0.05 ns grid keep both exact.
-proc synthetic_run {access1 access2 split1 split2 bump {dout_override {}} {delays {0.65 0.65 0.65}}} {
+proc synthetic_run {access1 access2 split1 split2 bump {dout_override {}} {delays {0.65 0.65 0.65}} {omit {}} {tail_scale 1.0}} {
     set vdd 1.8
     set times {}
     for {set step 0} {$step <= 1600} {incr step} {
@@ -70,7 +73,24 @@ proc synthetic_run {access1 access2 split1 split2 bump {dout_override {}} {delay
         set sblb [pwl_column $times [list 0 1.8 41 1.8 41.5 $sblb_high1 49 $sblb_high1 50 1.8 61 1.8 61.5 $sblb_high2 69 $sblb_high2 70 1.8 80 1.8]]
         lappend names v(xsram.xcolumns.sbl$bit) v(xsram.xcolumns.sblb$bit)
         lappend columns $sbl $sblb
+        if {"latch" ni $omit} {
+            set full1 [expr {1.8 - $sign1 * $split1}]
+            set full2 [expr {1.8 - $sign2 * $split2}]
+            set latchb [pwl_column $times [list 0 1.8 41 1.8 [expr {41 + 0.93334}] $full1 49 $full1 50 1.8 \
+                61 1.8 [expr {61 + 0.93334}] $full2 69 $full2 70 1.8 80 1.8]]
+            lappend names v(xsram.xcolumns.xsense$bit.latch) v(xsram.xcolumns.xsense$bit.latchb)
+            lappend columns $sbl $latchb
+        }
     }
+    set gate {}
+    set current {}
+    foreach time $times {
+        set level [expr {$time < 18.0 ? 0.3 + 0.6 * $time / 18.0 : 0.9}]
+        lappend gate $level
+        lappend current [expr {$tail_scale * 2.6667e-6 * 10 ** (($level - 0.6) / 0.08)}]
+    }
+    lappend names v(tail_gate) tail_current
+    lappend columns $gate $current
     set precharge_points {0 0}
     foreach edge {20 40 60} fall {30 50 70} delay $delays {
         set start [expr {$fall + $delay}]
@@ -109,20 +129,61 @@ test access-2 {the slower read is picked in either order} -body {
     format %.2f [dict get $result access_ns]
 } -result 3.00
 
-test split-1 {split is the least signed difference at sense enable} -body {
+test split-1 {split is the least signed latch-node difference where the tail starts to conduct} -body {
     set result [readwrite::analyze [synthetic_run 2.0 3.0 0.12 0.08 0.0] $operations 1.8]
-    format %.0f [dict get $result split_mv]
-} -result 80
+    format %.1f [dict get $result split_mv]
+} -result 40.0
 
 test split-2 {the smaller split is picked in either order} -body {
     set result [readwrite::analyze [synthetic_run 2.0 3.0 0.08 0.12 0.0] $operations 1.8]
-    format %.0f [dict get $result split_mv]
-} -result 80
+    format %.1f [dict get $result split_mv]
+} -result 40.0
 
 test split-3 {a split of the wrong sign reads negative} -body {
     set result [readwrite::analyze [synthetic_run 2.0 3.0 -0.05 0.08 0.0] $operations 1.8]
-    format %.0f [dict get $result split_mv]
-} -result -50
+    format %.1f [dict get $result split_mv]
+} -result -25.0
+
+test split-4 {the sense inputs' split at half the supply on sae is kept apart} -body {
+    set result [readwrite::analyze [synthetic_run 2.0 3.0 0.12 0.08 0.0] $operations 1.8]
+    format %.1f [dict get $result sae_split_mv]
+} -result 80.0
+
+test split-5 {run without latch nodes fails} -body {
+    readwrite::analyze [synthetic_run 2.0 3.0 0.12 0.08 0.0 {} {0.65 0.65 0.65} latch] $operations 1.8
+} -returnCodes error -match glob -result {*no vector*latch*}
+
+test tail-1 {the level of sae is the probe's gate at 100 nA a square} -body {
+    set result [readwrite::analyze [synthetic_run 2.0 3.0 0.12 0.08 0.0] $operations 1.8]
+    format %.3f [dict get $result tail_on_v]
+} -result 0.600
+
+test tail-2 {a probe twice as strong puts the level lower} -body {
+    set result [readwrite::analyze [synthetic_run 2.0 3.0 0.12 0.08 0.0 {} {0.65 0.65 0.65} {} 2.0] $operations 1.8]
+    format %.3f [dict get $result tail_on_v]
+} -result 0.576
+
+test tail-3 {a probe that never reaches the current fails} -body {
+    readwrite::analyze [synthetic_run 2.0 3.0 0.12 0.08 0.0 {} {0.65 0.65 0.65} {} 1e-6] $operations 1.8
+} -returnCodes error -match glob -result {*tail probe never reached*}
+
+test tail-4 {the probe has the tail's size and its current is 100 nA a square of it} -body {
+    set channel [open [file join $root xschem sram_sense_amp.sch] r]
+    set schematic [read $channel]
+    close $channel
+    set channel [open [file join $root benches tail_on.spice] r]
+    set probe [read $channel]
+    close $channel
+    regexp {name=M7 L=(\S+) W=(\S+) } $schematic -> tail_length tail_width
+    regexp {Xtail_probe .* L=(\S+) W=(\S+) } $probe -> probe_length probe_width
+    list [expr {$probe_length == $tail_length && $probe_width == $tail_width}] \
+        [format %.4g [expr {100e-9 * $tail_width / $tail_length}]] [format %.4g $readwrite::tail_on_amps]
+} -result {1 2.667e-06 2.667e-06}
+
+test decision-1 {the evaluation starts the least time after the selected word line rises} -body {
+    set result [readwrite::analyze [synthetic_run 2.0 3.0 0.12 0.08 0.0] $operations 1.8]
+    format %.3f [dict get $result decision_after_wordline_ns]
+} -result 0.367
 
 test words-1 {both reads good give two words} -body {
     dict get [readwrite::analyze [synthetic_run 2.0 3.0 0.12 0.08 0.0] $operations 1.8] words_ok
