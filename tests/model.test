@@ -70,6 +70,10 @@ test model-function-3 {a split below 6.4 sigma plus 30 mV makes every read unkno
     list [model::dout_events $text] [regexp -inline -line {every read gives x} $text]
 } -result {{} {{every read gives x}}}
 
+test model-function-4 {a split just above 6.4 sigma plus 30 mV reads every word} -body {
+    dout_changes params_split_above_limit.txt basic.txt
+} -result {{32.2100 1010} {92.2100 0011} {112.2100 xxxx}}
+
 # input window
 test model-window-1 {an address that moves 0.3 ns after the edge spoils the read} -body {
     dout_changes params_known.txt late_addr.txt
