@@ -197,6 +197,61 @@ layout scripts:
   ground only through the substrate, which LVS refused. The rail now crosses
   the corner to the strap.
 
+## No sense margin on column 15
+
+A random-data write and read of all 64 words, run outside the project on the
+landed netlists, read stored 1s on column 15 as 0 at tt, ss_cold and fs_cold.
+Four-cycle probes of the model bench's read (write 63, write 59, read 63, read
+59, with the sense amplifiers' latch nodes saved) showed why. At ff_hot `sae`
+reached the tail device's threshold (0.466 V) only 46 ps after the read word
+line's 50% point, and at that instant bit 3 held -18.0 mV on the latch nodes
+while its sense inputs held +21.6 mV and the bench reported 133.5 mV at `sae`'s
+50% point. Three things added up:
+
+- The replica bitline fell by the whole supply in the 100 ps before `sae`, and
+  its 1.58 fF of coupling pulled `bl15` 38 mV below `blb15` before the word
+  line was up, the wrong way for a read of 1.
+- Four pulling replica cells set `sae` so close to the word line that the
+  split was still forming, and the latch nodes lag the sense inputs through
+  the isolation devices, so the latch held an older, wrong-signed split.
+- The data register switches in reads too, and each change of `wd` kicked
+  `sbl` and `sblb` apart by up to 74 mV through the gates of the high-side
+  hold stacks (ff_hot, 0.3 ns after the edge). Precharge restored them before
+  the mux opened at ff_hot, but at ss_cold the review saw -76 mV only 0.85 ns
+  before `sae`.
+
+The split at `sae`'s 50% point hid all three, because between the tail's
+threshold and that point the latch itself pulls one sense input down through
+the isolation devices, which still conduct. `split_mv` is now the least
+latch-node split at the instant `sae` brings the tail to 100 nA a square.
+
+Each change was tried first on copies of the extracted netlist (the coupling
+capacitor moved to ground for the shield, replica gates tied to ground for
+fewer pulling cells). Latch-node split of bit 3 in the read of 59 at the
+tail's threshold, ff_hot and ss_cold:
+
+| Change | ff_hot (mV) | ss_cold (mV) | Access at ss_cold (ns) |
+|---|---|---|---|
+| hold stacks with data gates at the supply | -27.6 | 3.2 | 3.006 |
+| and the replica bitline shielded | 37.6 | 53.6 | 2.733 |
+| and three pulling cells | 63.6 | 79.4 | 2.738 |
+| and two pulling cells | 127.1 | 130.8 | 2.760 |
+| two pulling cells, isolation devices 3 um | 136.2 | 140.6 | 2.765 |
+| two pulling cells, isolation devices 4 um | 140.7 | 153.0 | 2.783 |
+| and one pulling cell | 348.8 | 285.0 | 2.837 |
+
+Wider isolation devices gained little and load `sae`. The design takes the
+hold stacks with their data gates at the supply, a grounded metal 1 track
+between `bl15` and `rbl` on every row (extracted coupling 0.077 fF), and one
+pulling replica cell, which puts the tail's threshold 135 ps (ff_hot) to
+301 ps (ss_cold) after the word line in the probes. The first `readwrite` on
+the changed layout (`signoff sim signoff/sram64x4.toml readwrite --corner tt`
+at the commit "Measure the split on the latch nodes where sae brings the tail
+to its threshold, from a probe of the tail device in each whole-macro deck,
+and keep the sense inputs' split at sae apart") read 16 of 16 words with a
+least latch-node split of 317.0 mV, 609.9 mV on the sense inputs at `sae`,
+and an access of 1.903 ns (1.870 ns before).
+
 ## CI over its 30 minutes
 
 The clean-clone CI run at the commit "Enter the third review's cases and the
