@@ -180,3 +180,42 @@ curves were measured again with a second margin code.
      - A leaf that placed ``sram_bitcell`` brought a schematic copy of it into every whole-macro run, ahead of the extracted cell.
      - The replica cells are drawn in the array, so no leaf places another cell. The build fails when a leaf netlist defines another subcircuit, and CI fails when a bench log holds "redefinition of .subckt".
      - ``tests/leaf_netlists.test``; the single-definition check of ``.ci/run``.
+
+Fourth review
+-------------
+
+The landed macro was read netlist by netlist and its clean-clone CI was run
+once. ``readwrite`` was repeated with the sense amplifiers' latch nodes, the
+replica bitline, the dummy word line and the bitlines of columns 12 to 15
+saved, and a random-data write and read of all 64 words was run outside the
+project at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T9
+     - serious
+     - The worst read had no sense margin. Random data misread stored 1s on column 15 at tt, ss_cold and fs_cold. At ff_hot the replica bitline fell by the whole supply just before ``sae`` and pulled ``bl15`` the wrong way, ``sae`` reached the tail's threshold 46 ps after the word line, the latch nodes held -18 mV while the reported split at ``sae``'s 50% point was 133.5 mV, and the offset bench let its input settle on the latch for over 1 ns. The sense inputs also swung by about 75 mV well before ``sae``, from the data register switching in a read.
+     - A grounded metal 1 track shields ``rbl`` from ``bl15``; one pulling replica cell sets ``sae`` later, so the split has built on the latch nodes; the high-side hold stacks have their data gates at the supply. The split is measured on the latch nodes where ``sae`` brings the tail device to 100 nA a square (its level taken from a probe of the tail device in each whole-macro deck), and ``sense_offset`` refers its offset to the same nodes and instant with its input arriving as in the macro's read.
+     - ``readwrite``, ``droop``, ``disturb`` and ``disturb_droop`` print the least latch-node split over every read at the five corners, and ``readwrite.split_mv`` feeds the sense-margin goal; ``sense_offset`` at the five corners, 40 samples; ``make sense_read_mc`` (40 mismatch samples of the worst read on the whole macro); ``make random_words``; tests ``split-1`` to ``split-5``, ``tail-1`` to ``tail-4``.
+   * - T10
+     - serious
+     - CI ran 4,416 s on 8 cores on about 24,300 CPU-s, so a 2-core machine would need over three hours against CI's 120 minutes.
+     - Fewer time points a simulated cycle at an unchanged accuracy, planted faults aimed at runs that stop once the fault shows, and long runs first.
+     - ``.ci/run`` prints each bench's CPU time and the total; ``ci_run_time`` in ``signoff/pending`` while the total is above 13,000 CPU-s.
+   * - T11
+     - serious
+     - The model's validity condition used the split of T9, so the model read a valid word where the transistors could not sense at 6.4 sigma.
+     - The model bench takes the latch-node split of the fixed measure, and the sense-amplifier offset of the new ``sense_offset``.
+     - ``model`` bench at the five corners; tests ``model-function-3`` and ``model-function-4`` (a split just below and just above the condition), ``model-path-1`` to ``model-path-5``.
+   * - T12
+     - serious
+     - March C- with solid backgrounds cannot see a read that returns the previous output, and never sets two bits of one word against each other.
+     - Not yet built: data backgrounds that change between consecutive reads and between neighbouring bits come with the next work on the self-test logic.
+     - ``bist_bench`` lists the miss as ``no_cell_reads_last``; ``march_data_backgrounds`` stands in ``signoff/pending``.
