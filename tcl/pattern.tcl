@@ -167,3 +167,131 @@ proc pattern::edge_ns {cycle} {
     variable first_edge_ns
     return [expr {$first_edge_ns + $cycle * $period_ns}]
 }
+
+# random data on every word, written and read in two shuffled orders
+# Tcl's rand() is a fixed linear congruential generator, so a seed gives the
+# same data and orders on every machine. Data are drawn first, word 0 to 63,
+# then the write order, then the read order. Each read expects the word that
+# its write stored.
+proc pattern::random_words {seed} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "pattern: random seed '$seed' is not a positive integer"
+    }
+    expr {srand($seed)}
+
+    # draw the data
+    set data {}
+    for {set word 0} {$word < 64} {incr word} {
+        lappend data [expr {int(rand() * 16)}]
+    }
+
+    # shuffle both orders
+    set write_order [shuffle_words]
+    set read_order [shuffle_words]
+    if {$write_order eq $read_order} {
+        error "pattern: seed $seed gives the same write and read order"
+    }
+
+    # list the operations
+    set operations {}
+    set cycle 0
+    foreach word $write_order {
+        lappend operations [list $cycle w $word [lindex $data $word]]
+        incr cycle
+    }
+    foreach word $read_order {
+        lappend operations [list $cycle r $word [lindex $data $word]]
+        incr cycle
+    }
+    return $operations
+}
+
+# shuffle the 64 addresses
+# Fisher-Yates with the generator that the caller seeded.
+proc pattern::shuffle_words {} {
+    set words {}
+    for {set word 0} {$word < 64} {incr word} {
+        lappend words $word
+    }
+    for {set last 63} {$last > 0} {incr last -1} {
+        set pick [expr {int(rand() * ($last + 1))}]
+        set held [lindex $words $last]
+        lset words $last [lindex $words $pick]
+        lset words $pick $held
+    }
+    return $words
+}
+
+# keep the first writes and read back only their words
+# The reads keep their order in the full list. A short run of this kind
+# checks a deck end to end in a few cycles.
+proc pattern::first_words {operations count} {
+    set writes [lsearch -all -inline -index 1 $operations w]
+    set kept [lrange $writes 0 [expr {$count - 1}]]
+    set words [lmap operation $kept {lindex $operation 2}]
+    set reads [lmap operation [lsearch -all -inline -index 1 $operations r] {
+        expr {[lindex $operation 2] in $words ? $operation : [continue]}
+    }]
+    set result {}
+    set cycle 0
+    foreach operation [concat $kept $reads] {
+        lset operation 0 $cycle
+        lappend result $operation
+        incr cycle
+    }
+    return $result
+}
+
+# read an operation list written by scripts/random_words.tcl
+# Each read must expect the data last written to its word, so a list that
+# has been edited out of step with its stimulus is caught here.
+proc pattern::read_operations {path} {
+    if {![file readable $path]} {
+        error "pattern: cannot read operation list '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set operations {}
+    set line_number 0
+    foreach line [split $text "\n"] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set where "$path line $line_number"
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4} {
+            error "pattern: $where has [llength $fields] fields, not cycle, kind, address and data"
+        }
+        lassign $fields cycle kind address data
+        if {![string is digit -strict $cycle] || [scan $cycle %d] != [llength $operations]} {
+            error "pattern: $where: cycle '$cycle' is not [llength $operations]"
+        }
+        if {$kind ni {w r}} {
+            error "pattern: $where: kind '$kind' is not w or r"
+        }
+        if {![string is digit -strict $address] || [scan $address %d] > 63} {
+            error "pattern: $where: '$address' is not an address from 0 to 63"
+        }
+        if {![string is digit -strict $data] || [scan $data %d] > 15} {
+            error "pattern: $where: '$data' is not data from 0 to 15"
+        }
+        set address [scan $address %d]
+        set data [scan $data %d]
+        if {$kind eq "w"} {
+            set stored($address) $data
+        } elseif {![info exists stored($address)]} {
+            error "pattern: $where reads address $address before any write to it"
+        } elseif {$stored($address) != $data} {
+            error "pattern: $where expects $data from address $address, which holds $stored($address)"
+        }
+        lappend operations [list [llength $operations] $kind $address $data]
+    }
+    if {[llength $operations] == 0} {
+        error "pattern: $path lists no operations"
+    }
+    return $operations
+}
