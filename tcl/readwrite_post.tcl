@@ -1,6 +1,7 @@
 # Figures of the readwrite, droop and disturb benches
 
 source [file join [file dirname [info script]] readwrite.tcl]
+source [file join [file dirname [info script]] random_words.tcl]
 
 proc fail {message} {
     puts stderr "readwrite_post: $message"
@@ -8,9 +9,9 @@ proc fail {message} {
 }
 
 # pick the pattern and the file that its decks write
-set runs {checkerboard readwrite.dat disturb disturb.dat}
+set runs {checkerboard readwrite.dat disturb disturb.dat random_words random_words.dat}
 if {$argc > 1} {
-    fail "usage: tclsh tcl/readwrite_post.tcl ?checkerboard|disturb?"
+    fail "usage: tclsh tcl/readwrite_post.tcl ?checkerboard|disturb|random_words?"
 }
 set pattern_name [expr {$argc == 1 ? [lindex $argv 0] : "checkerboard"}]
 if {![dict exists $runs $pattern_name]} {
@@ -34,6 +35,9 @@ if {[catch {
     if {$pattern_name eq "checkerboard"} {
         set words [pattern::read_words [file join $root benches pattern.txt]]
         set operations [pattern::checkerboard $words]
+    } elseif {$pattern_name eq "random_words"} {
+        set operations [pattern::read_operations [file join $root benches random_words.txt]]
+        random_words::check_stimulus [file join $env(SIGNOFF_DIR) run.sp] $operations
     } else {
         set operations [pattern::disturb]
     }
@@ -71,4 +75,24 @@ if {[dict exists $result precharge_margin_ns]} {
     puts [format "precharge_margin_ns = %.3f" [dict get $result precharge_margin_ns]]
 } else {
     puts "readwrite_post: no precharge_margin_ns, [dict get $result precharge_failures] cycles without a falling word line or pch_b"
+}
+
+# print the failing words and the reads of least split
+if {$pattern_name eq "random_words"} {
+    if {[catch {
+        set records [random_words::read_records $table $operations $vdd]
+        set ranked [random_words::least_splits $records 5]
+    } message]} {
+        fail $message
+    }
+    set failures [random_words::failing_words $records]
+    puts "failing_words = [llength $failures]"
+    foreach failure $failures {
+        lassign $failure address expected got
+        puts [format "readwrite_post: failing word: address %d, expected %x, read %x" $address $expected $got]
+    }
+    puts "readwrite_post: reads of least latch-node split, with the read before each"
+    foreach line [random_words::history_lines $ranked] {
+        puts "readwrite_post: $line"
+    }
 }
