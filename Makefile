@@ -9,7 +9,7 @@ RTL := rtl/march_c.sv rtl/sram64x4_bist.sv
 COSIM_VVP := build/march_cosim/sram64x4_bist.vvp
 
 .PHONY: all netlists generated test readwrite off_current margins_300 active_blocks crossings model_params model_aliases \
-  layout layout_png march_cosim march_cosim_forced bist_flow plots plot_runs plot_pictures clean
+  random_words random_words_summary layout layout_png march_cosim march_cosim_forced bist_flow plots plot_runs plot_pictures clean
 
 all: netlists readwrite
 
@@ -183,6 +183,52 @@ model_params: netlists layout
 	  cp $$source model/params/$$corner.txt; \
 	  echo "model_params: wrote model/params/$$corner.txt"; \
 	done
+
+# random data on all 64 words at each corner
+# Each corner is one run of 129 cycles, about 45 minutes on one core, so the
+# corners run side by side in the background, at most RANDOM_JOBS at once.
+# CI does not run this.
+RANDOM_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
+RANDOM_JOBS := 5
+RANDOM_STIMULUS := benches/random_words.spice benches/random_words.txt
+
+$(RANDOM_STIMULUS) &: scripts/random_words.tcl tcl/pattern.tcl tcl/stimulus.tcl
+	tclsh scripts/random_words.tcl benches
+
+random_words: SHELL := /bin/bash
+random_words: netlists layout $(RANDOM_STIMULUS)
+	@for corner in $(RANDOM_CORNERS); do \
+	  case $$corner in tt|ss_cold|ff_hot|sf_hot|fs_cold) ;; \
+	    *) echo "error: unknown corner '$$corner' in RANDOM_CORNERS"; exit 1;; esac; \
+	 done
+	@[[ "$(RANDOM_JOBS)" =~ ^[1-9][0-9]*$$ ]] || { echo "error: RANDOM_JOBS '$(RANDOM_JOBS)' is not a count"; exit 1; }
+	@[ -n "$(strip $(RANDOM_CORNERS))" ] || { echo "error: RANDOM_CORNERS is empty"; exit 1; }
+	@mkdir -p build/random_words
+	@start=$$(date +%s); status=0; waiting="$(RANDOM_CORNERS)"; running=""; declare -A pids; \
+	 while [ -n "$$waiting" ] || [ -n "$$running" ]; do \
+	   while [ -n "$$waiting" ] && [ $$(wc -w <<< "$$running") -lt $(RANDOM_JOBS) ]; do \
+	     corner=$${waiting%% *}; [ "$$corner" = "$$waiting" ] && waiting="" || waiting=$${waiting#* }; \
+	     rm -rf build/random_words/$$corner; \
+	     git log -1 --format='%h %s' > build/random_words/$$corner.commit; \
+	     git status --porcelain --untracked-files=no | grep -q . && echo "with uncommitted changes" >> build/random_words/$$corner.commit; \
+	     signoff sim signoff/sram64x4.toml random_words --corner $$corner -j 1 \
+	       --out build/random_words/$$corner > build/random_words/$$corner.log 2>&1 & pids[$$corner]=$$!; \
+	     running="$$running $$corner"; \
+	     echo "random_words: $$corner started, log in build/random_words/$$corner.log"; \
+	   done; \
+	   sleep 60; \
+	   running=$$(for corner in $$running; do kill -0 $${pids[$$corner]} 2>/dev/null && echo -n "$$corner "; done); \
+	   echo "random_words: $$(( ($$(date +%s) - start) / 60 )) min, running: $${running:-none}$${waiting:+, waiting: $$waiting}"; \
+	 done; \
+	 for corner in $(RANDOM_CORNERS); do \
+	   wait $${pids[$$corner]} || { echo "random_words: $$corner failed, see build/random_words/$$corner.log"; status=1; }; \
+	 done; \
+	 tclsh scripts/random_words_summary.tcl build/random_words || status=1; \
+	 exit $$status
+
+# table of every corner that make random_words has run
+random_words_summary:
+	tclsh scripts/random_words_summary.tcl build/random_words
 
 # address aliases that the benches' word list catches on the model
 model_aliases:
