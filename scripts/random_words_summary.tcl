@@ -28,17 +28,19 @@ proc corner_result {folder corner} {
     if {![file readable $path]} {
         error "no post.log, so the run is still going or failed (see [file join $folder $corner.log])"
     }
-    set result [dict create failures {} least {}]
-    set in_table 0
+    set result [dict create failures {} least {} column15 {}]
+    set tables {}
+    set table ""
     foreach line [split [file_text $path] "\n"] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
             dict set result $name $value
         } elseif {[regexp {failing word: address (\d+), expected (\w+), read (\w+)} $line -> address expected got]} {
             dict lappend result failures "$address ($expected, read $got)"
         } elseif {[regexp {^readwrite_post:\s+rank } $line]} {
-            set in_table 1
-        } elseif {$in_table && [regexp {^readwrite_post:\s+1\s+(.*)$} $line -> fields]} {
-            dict set result least [regexp -all -inline {[^\s|]+} $fields]
+            set table [lindex {least column15} [llength $tables]]
+            lappend tables $table
+        } elseif {$table ne "" && [regexp {^readwrite_post:\s+1\s+(.*)$} $line -> fields]} {
+            dict set result $table [regexp -all -inline {[^\s|]+} $fields]
         }
     }
     foreach name $::figures {
@@ -46,8 +48,10 @@ proc corner_result {folder corner} {
             error "$path has no $name"
         }
     }
-    if {[llength [dict get $result least]] != 14} {
-        error "$path has no history line for its least split"
+    foreach table {least column15} {
+        if {[llength [dict get $result $table]] != 14} {
+            error "$path has no history line for its least split[expr {$table eq "column15" ? " on column 15" : ""}]"
+        }
     }
     return $result
 }
@@ -56,7 +60,7 @@ proc corner_result {folder corner} {
 proc least_text {fields} {
     lassign $fields cycle address data bit column value split \
         previous position previous_data previous_value opposite column_previous column_value
-    set text "cycle $cycle, word $address = $data, bit $bit (column $column) = $value"
+    set text "$split mV, cycle $cycle, word $address = $data, bit $bit (column $column) = $value"
     if {$previous eq "-"} {
         append text ", first read"
     } else {
@@ -72,8 +76,8 @@ proc least_text {fields} {
 # print the table
 set found 0
 set bad 0
-puts "| Corner | Commit | Words right | Reads right | split_mv | sae_split_mv | access_ns | Failing words | Least split read |"
-puts "|---|---|---|---|---|---|---|---|---|"
+puts "| Corner | Commit | Words right | Reads right | split_mv | sae_split_mv | access_ns | Failing words | Least split read | Least split on column 15 |"
+puts "|---|---|---|---|---|---|---|---|---|---|"
 foreach corner $corners {
     if {![file isdirectory [file join $folder $corner]]} {
         continue
@@ -83,15 +87,16 @@ foreach corner $corners {
     set commit [expr {[file readable $commit_path] ? [string map {"\n" " "} [string trim [file_text $commit_path]]] : "unknown"}]
     set commit [lindex [split $commit] 0][expr {[string match "*uncommitted*" $commit] ? " (uncommitted)" : ""}]
     if {[catch {corner_result $folder $corner} result]} {
-        puts "| $corner | $commit | $result | | | | | | |"
+        puts "| $corner | $commit | $result | | | | | | | |"
         incr bad
         continue
     }
     set failures [dict get $result failures]
-    puts [format "| %s | %s | %s of 64 | %s of 64 | %s | %s | %s | %s | %s |" $corner $commit \
+    puts [format "| %s | %s | %s of 64 | %s of 64 | %s | %s | %s | %s | %s | %s |" $corner $commit \
         [dict get $result words_ok] [dict get $result reads_ok] [dict get $result split_mv] \
         [dict get $result sae_split_mv] [dict get $result access_ns] \
-        [expr {[llength $failures] ? [join $failures ", "] : "none"}] [least_text [dict get $result least]]]
+        [expr {[llength $failures] ? [join $failures ", "] : "none"}] [least_text [dict get $result least]] \
+        [least_text [dict get $result column15]]]
     if {[dict get $result failing_words] != [llength $failures] || [dict get $result words_ok] != 64} {
         incr bad
     }

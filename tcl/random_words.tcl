@@ -166,8 +166,9 @@ proc random_words::failing_words {records} {
 # Every read fires all four sense amplifiers, so the previous read on a bit's
 # sense amplifier is the read before it, whatever its column position. The
 # previous read of the same column is given too. Each entry is a dict; the
-# history keys are empty for the first read.
-proc random_words::least_splits {records count} {
+# history keys are empty for the first read. A column limits the ranking to
+# the reads of that column.
+proc random_words::least_splits {records count {only_column ""}} {
     set entries {}
     set previous {}
     array set column_last {}
@@ -200,7 +201,9 @@ proc random_words::least_splits {records count} {
                 dict set entry column_previous_address $column_address
                 dict set entry column_previous_value $column_value
             }
-            lappend entries $entry
+            if {$only_column eq "" || $column == $only_column} {
+                lappend entries $entry
+            }
         }
         for {set bit 0} {$bit < 4} {incr bit} {
             set column_last([expr {4 * $bit + $position}]) [list $address [expr {($data >> $bit) & 1}]]
@@ -208,6 +211,9 @@ proc random_words::least_splits {records count} {
         set previous $record
     }
     if {[llength $entries] == 0} {
+        if {$only_column ne ""} {
+            error "random_words: no read of column $only_column has a split"
+        }
         error "random_words: no read has a split, sense enable never rose"
     }
     return [lrange [lsort -real -increasing -index end [lmap entry $entries {

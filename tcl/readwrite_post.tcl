@@ -82,6 +82,7 @@ if {$pattern_name eq "random_words"} {
     if {[catch {
         set records [random_words::read_records $table $operations $vdd]
         set ranked [random_words::least_splits $records 5]
+        set column_ranked [random_words::least_splits $records 1 15]
     } message]} {
         fail $message
     }
@@ -93,6 +94,10 @@ if {$pattern_name eq "random_words"} {
     }
     puts "readwrite_post: reads of least latch-node split, with the read before each"
     foreach line [random_words::history_lines $ranked] {
+        puts "readwrite_post: $line"
+    }
+    puts "readwrite_post: read of least latch-node split on column 15, beside the replica column"
+    foreach line [random_words::history_lines $column_ranked] {
         puts "readwrite_post: $line"
     }
 }
