@@ -187,10 +187,13 @@ model_params: netlists layout
 # random data on all 64 words at each corner
 # Each corner is one run of 129 cycles, about 45 minutes on one core, so the
 # corners run side by side in the background, at most RANDOM_JOBS at once.
-# CI does not run this.
+# RANDOM_BENCH = random_words_falling runs the same operations with inputs
+# that change at the falling edge. CI does not run this.
 RANDOM_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 RANDOM_JOBS := 5
-RANDOM_STIMULUS := benches/random_words.spice benches/random_words.txt
+RANDOM_BENCH := random_words
+RANDOM_STIMULUS := benches/random_words.spice benches/random_words_falling.spice benches/random_words.txt
+RANDOM_RUNS := build/$(RANDOM_BENCH)
 
 $(RANDOM_STIMULUS) &: scripts/random_words.tcl tcl/pattern.tcl tcl/stimulus.tcl
 	tclsh scripts/random_words.tcl benches
@@ -203,32 +206,34 @@ random_words: netlists layout $(RANDOM_STIMULUS)
 	 done
 	@[[ "$(RANDOM_JOBS)" =~ ^[1-9][0-9]*$$ ]] || { echo "error: RANDOM_JOBS '$(RANDOM_JOBS)' is not a count"; exit 1; }
 	@[ -n "$(strip $(RANDOM_CORNERS))" ] || { echo "error: RANDOM_CORNERS is empty"; exit 1; }
-	@mkdir -p build/random_words
+	@case "$(RANDOM_BENCH)" in random_words|random_words_falling) ;; \
+	   *) echo "error: RANDOM_BENCH '$(RANDOM_BENCH)' is not random_words or random_words_falling"; exit 1;; esac
+	@mkdir -p $(RANDOM_RUNS)
 	@start=$$(date +%s); status=0; waiting="$(RANDOM_CORNERS)"; running=""; declare -A pids; \
 	 while [ -n "$$waiting" ] || [ -n "$$running" ]; do \
 	   while [ -n "$$waiting" ] && [ $$(wc -w <<< "$$running") -lt $(RANDOM_JOBS) ]; do \
 	     corner=$${waiting%% *}; [ "$$corner" = "$$waiting" ] && waiting="" || waiting=$${waiting#* }; \
-	     rm -rf build/random_words/$$corner; \
-	     git log -1 --format='%h %s' > build/random_words/$$corner.commit; \
-	     git status --porcelain --untracked-files=no | grep -q . && echo "with uncommitted changes" >> build/random_words/$$corner.commit; \
-	     signoff sim signoff/sram64x4.toml random_words --corner $$corner -j 1 \
-	       --out build/random_words/$$corner > build/random_words/$$corner.log 2>&1 & pids[$$corner]=$$!; \
+	     rm -rf $(RANDOM_RUNS)/$$corner; \
+	     git log -1 --format='%h %s' > $(RANDOM_RUNS)/$$corner.commit; \
+	     git status --porcelain --untracked-files=no | grep -q . && echo "with uncommitted changes" >> $(RANDOM_RUNS)/$$corner.commit; \
+	     signoff sim signoff/sram64x4.toml $(RANDOM_BENCH) --corner $$corner -j 1 \
+	       --out $(RANDOM_RUNS)/$$corner > $(RANDOM_RUNS)/$$corner.log 2>&1 & pids[$$corner]=$$!; \
 	     running="$$running $$corner"; \
-	     echo "random_words: $$corner started, log in build/random_words/$$corner.log"; \
+	     echo "$(RANDOM_BENCH): $$corner started, log in $(RANDOM_RUNS)/$$corner.log"; \
 	   done; \
 	   sleep 60; \
 	   running=$$(for corner in $$running; do kill -0 $${pids[$$corner]} 2>/dev/null && echo -n "$$corner "; done); \
-	   echo "random_words: $$(( ($$(date +%s) - start) / 60 )) min, running: $${running:-none}$${waiting:+, waiting: $$waiting}"; \
+	   echo "$(RANDOM_BENCH): $$(( ($$(date +%s) - start) / 60 )) min, running: $${running:-none}$${waiting:+, waiting: $$waiting}"; \
 	 done; \
 	 for corner in $(RANDOM_CORNERS); do \
-	   wait $${pids[$$corner]} || { echo "random_words: $$corner failed, see build/random_words/$$corner.log"; status=1; }; \
+	   wait $${pids[$$corner]} || { echo "$(RANDOM_BENCH): $$corner failed, see $(RANDOM_RUNS)/$$corner.log"; status=1; }; \
 	 done; \
-	 tclsh scripts/random_words_summary.tcl build/random_words || status=1; \
+	 tclsh scripts/random_words_summary.tcl $(RANDOM_RUNS) || status=1; \
 	 exit $$status
 
 # table of every corner that make random_words has run
 random_words_summary:
-	tclsh scripts/random_words_summary.tcl build/random_words
+	tclsh scripts/random_words_summary.tcl $(RANDOM_RUNS)
 
 # address aliases that the benches' word list catches on the model
 model_aliases:

@@ -24,8 +24,12 @@ proc file_text {path} {
 # The result holds the figures, the failing words and the first line of
 # the history table, or an error naming what is missing.
 proc corner_result {folder corner} {
-    set path [file join $folder $corner spec random_words $corner post.log]
-    if {![file readable $path]} {
+    set paths [glob -nocomplain [file join $folder $corner spec * $corner post.log]]
+    if {[llength $paths] > 1} {
+        error "more than one bench in [file join $folder $corner spec]"
+    }
+    set path [lindex $paths 0]
+    if {$path eq "" || ![file readable $path]} {
         error "no post.log, so the run is still going or failed (see [file join $folder $corner.log])"
     }
     set result [dict create failures {} least {} column15 {}]
