@@ -185,7 +185,7 @@ model_params: netlists layout
 	done
 
 # random data on all 64 words at each corner
-# Each corner is one run of 129 cycles, about 45 minutes on one core, so the
+# Each corner is one run of 129 cycles, about 40 minutes on one core, so the
 # corners run side by side in the background, at most RANDOM_JOBS at once.
 # RANDOM_BENCH = random_words_falling runs the same operations with inputs
 # that change at the falling edge. CI does not run this.
