@@ -120,6 +120,87 @@ lower bound above its goal:
 | ff_hot | read SNM | 347.66 | 5.35 | 313.42 | 309.79 |
 | ff_hot | write margin | 695.79 | 7.26 | 649.36 | 643.97 |
 
+### Random words
+
+`make random_words` writes random data into all 64 words and reads every
+word back once, on the whole macro with the drawn array extracted
+(capacitance only) and the periphery on its schematics. `scripts/random_words.tcl`
+draws the data and two shuffled orders of the addresses from seed 1 with
+Tcl's `srand` and `rand()`, and types out the stimulus and the operation list
+`benches/random_words.txt`. The 64 writes come first, in one order, and the
+64 reads follow in the other. The array starts at 0 from
+`spice/sram_array_ic.spice`, so every read returns data written in the same
+run, after reads of every column position. The inputs hold each level only
+inside the window of 0.5 ns around each rising edge, as in the checkerboard.
+The post script first checks that the run's deck drives the operation list.
+It then prints the figures of `readwrite`, every failing word (address,
+expected and read data), the five reads and bits of least latch-node split,
+and the read of least split on column 15, each with its history.
+
+The history of a read and bit gives the read before it (address, column
+position, data, and the same bit's value there) and whether that bit held the
+opposite value. Every read fires all four sense amplifiers, so the read before
+is the last one on the bit's sense amplifier. The history also gives the last
+earlier read of the same column and the bit that it returned.
+
+The figures below come from `make random_words RANDOM_CORNERS="tt ss_cold"`
+at the commit "Add make random_words, which runs the random words bench at the
+corners of RANDOM_CORNERS side by side and prints one table over every corner
+run" (seed 1). The read of least split on column 15 was printed by the post
+script of the commit "Print the random words read of least split on column 15,
+beside the replica column, and show it in the summary", run again over the
+same data files. The other three corners have not been run yet. Run them with
+`make random_words RANDOM_CORNERS="ff_hot sf_hot fs_cold"`, and
+`make random_words_summary` prints every corner in one table.
+
+| Corner | Words right | Reads right | Failing words | `split_mv` | `sae_split_mv` | `access_ns` |
+|---|---|---|---|---|---|---|
+| tt | 64 of 64 | 64 of 64 | none | 317.3 | 610.4 | 1.901 |
+| ss_cold | 64 of 64 | 64 of 64 | none | 252.9 | 438.6 | 2.858 |
+| ff_hot | | | | | | |
+| sf_hot | | | | | | |
+| fs_cold | | | | | | |
+
+Data are in hexadecimal. Cycles count from 0, and the reads are cycles 64 to
+127.
+
+| Corner | Read | Cycle | Word | Data | Bit (column) | Value | Split (mV) | Read before (word, position, data) | Its bit | Opposite | Last read of the column (word, bit) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | least split | 85 | 2 | 7 | 1 (6) | 1 | 317.3 | 18, 2, 1 | 0 | yes | 18, 0 |
+| tt | least on column 15 | 100 | 23 | d | 3 (15) | 1 | 349.2 | 4, 0, 3 | 0 | yes | 43, 1 |
+| ss_cold | least split | 79 | 35 | a | 1 (7) | 1 | 252.9 | 33, 1, b | 1 | no | 15, 1 |
+| ss_cold | least on column 15 | 119 | 27 | 6 | 3 (15) | 0 | 285.7 | 8, 0, e | 1 | yes | 31, 0 |
+
+The least split hardly depends on the history. The five least at tt
+(317.3 to 317.5 mV) and at ss_cold (252.9 to 254.8 mV) are all reads of 1,
+with and without an opposite value before them, on columns 2 to 13. Column 15,
+beside the replica column, keeps 32 mV more than the least at both corners.
+
+The reads of column 15 that went wrong before the replica bitline was
+shielded (Design review, Fourth review, T9) were found with inputs that change
+at the falling edge, which leaves them quiet through the access. To rule out
+the input timing as the reason that every word is now right, `make
+random_words RANDOM_BENCH=random_words_falling` runs the same operations with
+that timing (`benches/random_words_falling.sp`, into
+`build/random_words_falling/`). It was run at tt and ss_cold at the commit "Add
+a variant of the random words bench whose inputs change at the falling edge,
+run by make random_words RANDOM_BENCH=random_words_falling", with the same
+array and periphery:
+
+| Corner | Words right | Failing words | `split_mv` | `sae_split_mv` | `access_ns` | Least split on column 15 (mV) |
+|---|---|---|---|---|---|---|
+| tt | 64 of 64 | none | 314.2 | 607.5 | 1.902 | 348.1 |
+| ss_cold | 64 of 64 | none | 253.4 | 438.6 | 2.865 | 287.6 |
+
+The least split moves by 3.1 mV at tt and 0.5 mV at ss_cold between the two
+timings, and lands on another read (word 55, bit 0, at tt and word 41, bit 0,
+at ss_cold, each a read of 1 after a read of 0 on the same bit).
+
+To check a change of the deck in a few minutes, `tclsh scripts/random_words.tcl
+FOLDER 8` types out the first 8 writes and the reads of their words (16
+cycles). Run it in a copy of the project, with the copy's `tran` cut to the
+stop time in the stimulus' third line.
+
 ## Model and self-test
 
 The rows of the model and the self-test logic come from the same CI run. The
@@ -313,6 +394,8 @@ SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 | `make test` | Runs the project's own tests (margin, bound and measurement code, stimulus, netlists, the model, the self-test benches' scripts, the flow's and the plots' readers) and ends with `N passed, N failed`. |
 | `make margins_300` | Runs 300 fixed-seed samples of `butterfly` at sf_hot and ff_hot and prints mean, sigma, mean minus 6.4 sigma and its lower 95% bound, the lower end of the Student's t interval of the mean less 6.4 times the upper end of Bonett's interval of the sigma, after E. Baravelli, L. De Marchi, N. Speciale, "VDD scalability of FinFET SRAMs: Robustness of different design options against LER-induced variations", Section 3.2. About 3 minutes. |
 | `make active_blocks` | Runs the active stimulus at tt on a copy of the top netlist with a supply for each block, prints each block's current, and runs it again at `reltol=1e-4`. About 10 minutes. |
+| `make random_words` | Writes seeded random data into all 64 words and reads them back, at the corners of `RANDOM_CORNERS` (all five unless you give a list), at most `RANDOM_JOBS` at once, then prints the table of `make random_words_summary`. About 40 minutes a corner on one core. |
+| `make random_words_summary` | Prints one table over every corner folder in `build/random_words/`. |
 | `make crossings` | Runs `butterfly` and `sense_offset` at the seven crossings of the ranges, `standby` at the two fast ones, and `readwrite` at the slowest and fastest. About 30 minutes on 8 cores; `doc/crossings.md` records a run. |
 | `make layout_png` | Draws `doc/sram_array_layout.png` with the klayout module of `$PYTHON_EXE`. |
 | `make model_params` | Runs the `model` bench at the five corners, two at a time, and copies each corner's parameter file into `model/params/`. About 30 minutes. |
@@ -386,9 +469,9 @@ column position is `addr[1:0]`.
 | `xschem/` | Leaf cells, one hand-kept schematic each. The notes beside the devices give the reasons for their sizes. |
 | `spice/` | Hand-written assemblies (`sram_control`, `sram_decoder`, `sram_columns`, the top `sram64x4`) and the estimated wire loads. `sram_array.spice` (the array's schematic, which LVS compares) and `sram_array_ic.spice` (the storage nodes' initial conditions) are typed out by `scripts/sram_array.tcl`. |
 | `layout/` | Magic Tcl scripts of the drawn cells and the array. `bitcell_parts.tcl` holds the geometry that the three cells share. |
-| `benches/` | ngspice decks, one a bench. `scripts/stimulus.tcl` types out the checkerboard, active and disturb stimuli from `benches/pattern.txt` and `tcl/pattern.tcl`; `inputs_fixed.spice` and `inputs_rail.spice` scale their logic levels to the inputs' high level. |
-| `tcl/` | Measurement code run after a deck (butterfly margins, read, write, precharge and disturb figures) and the margin bounds of `make margins_300`. |
-| `scripts/` | The generators named above, `block_supplies.tcl` for `make active_blocks`, `margins_300.tcl`, the command benches (`model_bench.tcl`, `bist_bench.tcl`, `bist_reset.tcl`, `bist_flow.tcl`), `model_aliases.tcl`, and the picture scripts `datasheet_plots.py` and `layout_png.py`. |
+| `benches/` | ngspice decks, one a bench. `scripts/stimulus.tcl` types out the checkerboard, active and disturb stimuli from `benches/pattern.txt` and `tcl/pattern.tcl`, and `scripts/random_words.tcl` the random words stimulus and its operation list; `inputs_fixed.spice` and `inputs_rail.spice` scale their logic levels to the inputs' high level. |
+| `tcl/` | Measurement code run after a deck (butterfly margins, read, write, precharge and disturb figures, and the histories of the random words reads) and the margin bounds of `make margins_300`. |
+| `scripts/` | The generators named above, `block_supplies.tcl` for `make active_blocks`, `margins_300.tcl`, the command benches (`model_bench.tcl`, `bist_bench.tcl`, `bist_reset.tcl`, `bist_flow.tcl`), `model_aliases.tcl`, `random_words_summary.tcl`, and the picture scripts `datasheet_plots.py` and `layout_png.py`. |
 | `model/` | The timed SystemVerilog model and, in `params/`, the parameter files that `make model_params` writes. |
 | `rtl/` | The March C- controller and the self-test wrapper, synthesisable SystemVerilog. |
 | `tb/` | The Icarus testbenches of `bist_bench` and `bist_reset`, and the bench's faulty memory. |
