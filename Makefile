@@ -4,7 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 STIMULUS := benches/checkerboard.spice benches/alternate.spice benches/disturb.spice benches/disturb_ic.spice
-GENERATED := spice/sram_array.spice spice/sram_array_ic.spice $(STIMULUS)
+RANDOM_STIMULUS := benches/random_words.spice benches/random_words_falling.spice benches/random_words.txt
+GENERATED := spice/sram_array.spice spice/sram_array_ic.spice $(STIMULUS) $(RANDOM_STIMULUS)
 RTL := rtl/march_c.sv rtl/sram64x4_bist.sv
 COSIM_VVP := build/march_cosim/sram64x4_bist.vvp
 
@@ -192,7 +193,6 @@ model_params: netlists layout
 RANDOM_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 RANDOM_JOBS := 5
 RANDOM_BENCH := random_words
-RANDOM_STIMULUS := benches/random_words.spice benches/random_words_falling.spice benches/random_words.txt
 RANDOM_RUNS := build/$(RANDOM_BENCH)
 
 $(RANDOM_STIMULUS) &: scripts/random_words.tcl tcl/pattern.tcl tcl/stimulus.tcl
