@@ -21,6 +21,10 @@ READ_BIT = 0
 # the part of the cycle that the plot shows, from the clock edge
 CYCLE_WINDOW_NS = (-0.5, 4.5)
 
+# 100 nA a square of the sense amplifier's 4/0.15 tail, the current at which
+# the tail probe of benches/tail_on.spice sets the level where evaluation starts
+TAIL_ON_AMPS = 2.6667e-6
+
 SIGMAS = 6.4
 PLOT_DPI = 100
 
@@ -250,6 +254,18 @@ def read_cycle(plots):
     bitline_bar = column(columns, f"v(xsram.xcolumns.sblb{READ_BIT})", path)
     split = value_at(times, bitline_bar, sense_rise) - value_at(times, bitline, sense_rise)
 
+    # latch split where sae brings the tail to its threshold
+    tail_time = crossing(times, column(columns, "tail_current", path), TAIL_ON_AMPS, True, times[0], times[-1])
+    if tail_time is None:
+        raise InputError(f"{path}: the tail probe never reaches {TAIL_ON_AMPS:.4g} A")
+    tail_level = value_at(times, column(columns, "v(tail_gate)", path), tail_time)
+    decision = crossing(times, sense, tail_level, True, clock_rise, clock_rise + 10e-9)
+    if decision is None:
+        raise InputError(f"{path}: sae does not reach the tail's level of {tail_level:.3f} V in cycle {READ_CYCLE}")
+    latch = column(columns, f"v(xsram.xcolumns.xsense{READ_BIT}.latch)", path)
+    latch_bar = column(columns, f"v(xsram.xcolumns.xsense{READ_BIT}.latchb)", path)
+    latch_split = value_at(times, latch_bar, decision) - value_at(times, latch, decision)
+
     output = column(columns, f"v(dout{READ_BIT})", path)
     output_fall = crossing(times, output, half, False, clock_rise, clock_rise + 10e-9)
     if output_fall is None:
@@ -261,6 +277,8 @@ def read_cycle(plots):
         f"wl{word_lines[0]}": column(columns, f"v(xsram.wl{word_lines[0]})", path),
         f"sbl{READ_BIT}": bitline,
         f"sblb{READ_BIT}": bitline_bar,
+        f"latch{READ_BIT}": latch,
+        f"latchb{READ_BIT}": latch_bar,
         "sae": sense,
         f"dout{READ_BIT}": output,
     }
@@ -268,6 +286,7 @@ def read_cycle(plots):
         "times": [times[index] for index in window],
         "signals": {name: [values[index] for index in window] for name, values in signals.items()},
         "clock_rise": clock_rise, "sense_rise": sense_rise, "output_fall": output_fall,
+        "decision": decision, "tail_level": tail_level, "latch_split_mv": latch_split * 1e3,
         "split_mv": split * 1e3, "access_ns": (output_fall - clock_rise) * 1e9,
         "word_line": word_lines[0], "supply": supply,
         "netlist": netlist_kind(folder), "data": path,
@@ -333,17 +352,20 @@ def draw_cycle(plt, cycle, commit, path):
     times = [(cycle["times"][index] - origin) * 1e9 for index in shown]
     signals = cycle["signals"]
     axis.plot(times, [signals["clk"][index] for index in shown], color="black", linewidth=0.8, label="clk")
-    for name in (f"wl{cycle['word_line']}", f"sbl{READ_BIT}", f"sblb{READ_BIT}", "sae", f"dout{READ_BIT}"):
-        axis.plot(times, [signals[name][index] for index in shown], label=name)
-    axis.axvline((cycle["sense_rise"] - origin) * 1e9, color="grey", linestyle=":")
+    for name in (f"wl{cycle['word_line']}", f"sbl{READ_BIT}", f"sblb{READ_BIT}", f"latch{READ_BIT}",
+                 f"latchb{READ_BIT}", "sae", f"dout{READ_BIT}"):
+        style = "--" if name.startswith("latch") else "-"
+        axis.plot(times, [signals[name][index] for index in shown], label=name, linestyle=style)
+    axis.axvline((cycle["decision"] - origin) * 1e9, color="grey", linestyle=":")
     axis.set_xlim(*CYCLE_WINDOW_NS)
     axis.set_ylim(-0.1, cycle["supply"] * 1.3)
     axis.set_xlabel("time from the rising clock edge (ns)")
     axis.set_ylabel("V")
-    axis.legend(fontsize=8, ncol=6, loc="upper center")
+    axis.legend(fontsize=8, ncol=4, loc="upper center")
     axis.grid(alpha=0.3)
-    axis.set_title(f"Read of row {cycle['word_line']} at ss_cold: split at sae {cycle['split_mv']:.1f} mV, "
-                   f"clk to dout{READ_BIT} {cycle['access_ns']:.2f} ns", fontsize=10)
+    axis.set_title(f"Read of row {cycle['word_line']} at ss_cold: latch split {cycle['latch_split_mv']:.1f} mV "
+                   f"where sae reaches {cycle['tail_level']:.3f} V, clk to dout{READ_BIT} "
+                   f"{cycle['access_ns']:.2f} ns", fontsize=10)
     footnote(figure, note("readwrite", "ss_cold", f"cycle {READ_CYCLE} of the checkerboard, no mismatch",
                           cycle["netlist"], cycle["data"], commit))
     save(figure, path)
@@ -371,6 +393,7 @@ def main():
               f"{samples['mean']:.2f} mV, sigma {samples['sigma']:.2f} mV, {samples['netlist']}")
         cycle = read_cycle(options.plots)
         print(f"datasheet_plots: read cycle {READ_CYCLE} at ss_cold, word line {cycle['word_line']}, "
+              f"latch split {cycle['latch_split_mv']:.1f} mV at the tail's level {cycle['tail_level']:.3f} V, "
               f"split at sae {cycle['split_mv']:.1f} mV, clk to dout{READ_BIT} {cycle['access_ns']:.3f} ns, "
               f"{cycle['netlist']}")
         if options.check:

@@ -11,15 +11,36 @@ source [file join $root tests case_tree.tcl]
 # Breakpoints of each signal of one read, as {time_ns volts ...}. Cycle 17
 # starts at 360 ns. The clock crosses half the supply at 360.0 ns, sae at
 # 362.0 ns, when sbl0 sits 200 mV below sblb0, and dout0 falls through half
-# the supply at 362.5 ns.
+# the supply at 362.5 ns. The tail probe reaches 100 nA a square at 0.405 V
+# on its gate, which sae crosses at 361.95 ns, when latch0 sits 150 mV below
+# latchb0.
 set read_signals {
     v(clk) {0 0 359.9 0 360.1 1.62 369.9 1.62 370.1 0 382 0}
     v(dout0) {0 1.62 362.3 1.62 362.7 0 382 0}
     v(xsram.sae) {0 0 361.9 0 362.1 1.62 370 1.62 370.2 0 382 0}
     v(xsram.xcolumns.sbl0) {0 1.62 361 1.62 362 1.42 370.5 1.42 371 1.62 382 1.62}
     v(xsram.xcolumns.sblb0) {0 1.62 382 1.62}
+    v(xsram.xcolumns.xsense0.latch) {0 1.62 361 1.62 361.95 1.47 362.5 1.02 370.5 1.02 371 1.62 382 1.62}
+    v(xsram.xcolumns.xsense0.latchb) {0 1.62 382 1.62}
     v(xsram.wl1) {0 0 360.5 0 361.5 1.62 370.5 1.62 371 0 382 0}
 }
+
+# tail probe: the gate ramps from 0.3 V to 0.9 V over 18 ns, and its current
+# rises tenfold every 80 mV through 100 nA a square at 0.405 V (3.15 ns)
+proc tail_probe {} {
+    set gate {}
+    set current {}
+    for {set step 0} {$step <= 51} {incr step} {
+        set time [expr {$step * 0.35}]
+        set level [expr {0.3 + 0.6 * $time / 18.0}]
+        lappend gate $time $level
+        lappend current $time [expr {2.6667e-6 * 10 ** (($level - 0.405) / 0.08)}]
+    }
+    lappend gate 18 0.9 382 0.9
+    lappend current 382 [expr {2.6667e-6 * 10 ** ((0.9 - 0.405) / 0.08)}]
+    return [list v(tail_gate) $gate tail_current $current]
+}
+set read_signals [dict merge $read_signals [tail_probe]]
 
 # the column order of benches/readwrite.sp
 proc readwrite_columns {} {
@@ -32,6 +53,12 @@ proc readwrite_columns {} {
     for {set row 0} {$row < 16} {incr row} {
         lappend names v(xsram.wl$row)
     }
+    foreach node {latch latchb} {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend names v(xsram.xcolumns.xsense$bit.$node)
+        }
+    }
+    lappend names v(tail_gate) tail_current
     return $names
 }
 
@@ -114,7 +141,7 @@ test known-runs {the figures of the known runs} -body {
     list $status \
         [regexp {read SNM 322\.32 mV, write margin 697\.57 mV, extracted layout} $output] \
         [regexp {4 samples at sf_hot, read SNM mean 325\.00 mV, sigma 12\.91 mV, extracted layout} $output] \
-        [regexp {word line 1, split at sae 200\.0 mV, clk to dout0 2\.500 ns, extracted sram_array, schematic periphery} $output]
+        [regexp {word line 1, latch split 150\.0 mV at the tail's level 0\.405 V, split at sae 200\.0 mV, clk to dout0 2\.500 ns, extracted sram_array, schematic periphery} $output]
 } -result {0 1 1 1}
 
 test split-sign {swapped bitlines give a negative split} -body {
@@ -125,6 +152,22 @@ test split-sign {swapped bitlines give a negative split} -body {
     lassign [check_runs [case_folder swapped $signals]] status output
     list $status [regexp {split at sae -200\.0 mV} $output]
 } -result {0 1}
+
+test latch-sign {swapped latch nodes give a negative latch split} -body {
+    set signals $read_signals
+    set latch [dict get $signals v(xsram.xcolumns.xsense0.latch)]
+    dict set signals v(xsram.xcolumns.xsense0.latch) [dict get $signals v(xsram.xcolumns.xsense0.latchb)]
+    dict set signals v(xsram.xcolumns.xsense0.latchb) $latch
+    lassign [check_runs [case_folder swapped_latch $signals]] status output
+    list $status [regexp {latch split -150\.0 mV} $output]
+} -result {0 1}
+
+test no-tail-probe {a run whose tail probe never conducts fails} -body {
+    set signals $read_signals
+    dict unset signals tail_current
+    lassign [check_runs [case_folder no_tail_probe $signals]] status output
+    list $status [regexp {error: .*the tail probe never reaches} $output]
+} -result {1 1}
 
 test other-row {the word line that rises is the one named} -body {
     set signals $read_signals
