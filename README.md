@@ -149,17 +149,19 @@ corners of RANDOM_CORNERS side by side and prints one table over every corner
 run" (seed 1). The read of least split on column 15 was printed by the post
 script of the commit "Print the random words read of least split on column 15,
 beside the replica column, and show it in the summary", run again over the
-same data files. The other three corners have not been run yet. Run them with
-`make random_words RANDOM_CORNERS="ff_hot sf_hot fs_cold"`, and
-`make random_words_summary` prints every corner in one table.
+same data files. ff_hot, sf_hot and fs_cold come from `make random_words
+RANDOM_CORNERS="ff_hot sf_hot fs_cold"` at the commit "Make the random words
+stimulus part of the generated files that CI checks against their generator"
+(seed 1). `make
+random_words_summary` prints every corner in one table.
 
 | Corner | Words right | Reads right | Failing words | `split_mv` | `sae_split_mv` | `access_ns` |
 |---|---|---|---|---|---|---|
 | tt | 64 of 64 | 64 of 64 | none | 317.3 | 610.4 | 1.901 |
 | ss_cold | 64 of 64 | 64 of 64 | none | 252.9 | 438.6 | 2.858 |
-| ff_hot | | | | | | |
-| sf_hot | | | | | | |
-| fs_cold | | | | | | |
+| ff_hot | 64 of 64 | 64 of 64 | none | 330.7 | 653.6 | 1.439 |
+| sf_hot | 64 of 64 | 64 of 64 | none | 266.3 | 522.1 | 2.424 |
+| fs_cold | 64 of 64 | 64 of 64 | none | 304.6 | 523.6 | 2.318 |
 
 Data are in hexadecimal. Cycles count from 0, and the reads are cycles 64 to
 127.
@@ -170,11 +172,22 @@ Data are in hexadecimal. Cycles count from 0, and the reads are cycles 64 to
 | tt | least on column 15 | 100 | 23 | d | 3 (15) | 1 | 349.2 | 4, 0, 3 | 0 | yes | 43, 1 |
 | ss_cold | least split | 79 | 35 | a | 1 (7) | 1 | 252.9 | 33, 1, b | 1 | no | 15, 1 |
 | ss_cold | least on column 15 | 119 | 27 | 6 | 3 (15) | 0 | 285.7 | 8, 0, e | 1 | yes | 31, 0 |
+| ff_hot | least split | 75 | 15 | a | 1 (7) | 1 | 330.7 | 52, 0, 4 | 0 | yes | 51, 1 |
+| ff_hot | least on column 15 | 119 | 27 | 6 | 3 (15) | 0 | 364.1 | 8, 0, e | 1 | yes | 31, 0 |
+| sf_hot | least split | 113 | 55 | 7 | 0 (3) | 1 | 266.3 | 7, 3, a | 0 | yes | 7, 0 |
+| sf_hot | least on column 15 | 119 | 27 | 6 | 3 (15) | 0 | 296.9 | 8, 0, e | 1 | yes | 31, 0 |
+| fs_cold | least split | 84 | 18 | 1 | 0 (2) | 1 | 304.6 | 1, 1, c | 0 | yes | 10, 0 |
+| fs_cold | least on column 15 | 117 | 31 | 4 | 3 (15) | 0 | 339.1 | 44, 0, 1 | 0 | no | 55, 0 |
 
 The least split hardly depends on the history. The five least at tt
 (317.3 to 317.5 mV) and at ss_cold (252.9 to 254.8 mV) are all reads of 1,
 with and without an opposite value before them, on columns 2 to 13. Column 15,
-beside the replica column, keeps 32 mV more than the least at both corners.
+beside the replica column, keeps 32 to 35 mV more than the least at every
+corner. The checkerboard of `readwrite`, run with `signoff sim` on the same
+circuit, finds the same least split within
+0.7 mV at tt, ss_cold, ff_hot and sf_hot (317.0, 252.8, 330.7 and 267.0 mV)
+and 5.8 mV lower at fs_cold (298.8 mV), so the history that CI runs is as
+hard as any of the 64 random reads.
 
 The reads of column 15 that went wrong before the replica bitline was
 shielded (Design review, Fourth review, T9) were found with inputs that change
