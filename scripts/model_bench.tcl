@@ -205,46 +205,37 @@ set standby_ua [figure $log idd_ua standby.sp]
 progress [format "standby %.4f uA" $standby_ua]
 
 # sense-amplifier offset, 40 fixed-seed mismatch samples
-# The header holds the kit's mismatch switch at 0 and one seed. Each sample
-# gets a copy with the switch at 1 and its own seed, because a second
-# .option seed after the header is ignored.
+# Each sample runs the sense_offset deck as it stands, with the sample's
+# header, so that the sigma is that of the sense_offset rows.
 set channel [open $env(SIGNOFF_HEADER) r]
 set header [read $channel]
 close $channel
-if {[regsub -all -line {^\.param MC_MM_SWITCH=0\s*$} $header ".param MC_MM_SWITCH=1" header] != 1} {
-    fail "$env(SIGNOFF_HEADER) does not set MC_MM_SWITCH=0 exactly once"
-}
-if {[llength [regexp -all -inline -line {^\.option seed=\d+\s*$} $header]] != 1} {
-    fail "$env(SIGNOFF_HEADER) does not set one .option seed"
-}
 set samples 40
 set offsets {}
-set reruns 0
+set reads 0
 for {set seed 1} {$seed <= $samples} {incr seed} {
-    set sample_header [file join $run_dir offset_header_$seed.spice]
-    set channel [open $sample_header w]
-    puts -nonewline $channel [regsub -line {^\.option seed=\d+\s*$} $header ".option seed=$seed"]
-    close $channel
-    compose sense_offset.sp offset_$seed.sp $sample_header
-    set channel [open offset_$seed.sp r]
-    set text [read $channel]
-    close $channel
-    if {[catch {model::quick_offset_search $text} text]} {
+    if {[catch {model::sample_header $header $seed} text]} {
         fail $text
     }
-    set channel [open offset_$seed.sp w]
+    set sample_header [file join $run_dir offset_header_$seed.spice]
+    set channel [open $sample_header w]
     puts -nonewline $channel $text
     close $channel
+    compose sense_offset.sp offset_$seed.sp $sample_header
     set log [run_spice offset_$seed.sp]
-    incr reruns [regexp -all {not settled by 2.5 ns} $log]
     set offset [figure $log offset_mv offset_$seed.sp]
+    set count [figure $log offset_reads offset_$seed.sp]
+    if {![string is integer -strict $count] || $count < 1} {
+        fail "offset_$seed.sp printed $count reads"
+    }
+    incr reads $count
     lappend offsets $offset
-    progress "offset sample $seed of $samples: $offset mV"
+    progress "offset sample $seed of $samples: $offset mV after $count reads"
 }
 set offset_sigma_mv [model::sigma $offsets]
 set distinct [llength [lsort -unique -real $offsets]]
-progress [format "offset sigma %.2f mV over %d samples, %d distinct, from %.2f to %.2f mV, %d steps run again to 5 ns" \
-    $offset_sigma_mv $samples $distinct [tcl::mathfunc::min {*}$offsets] [tcl::mathfunc::max {*}$offsets] $reruns]
+progress [format "offset sigma %.2f mV over %d samples, %d distinct, from %.2f to %.2f mV, %d reads" \
+    $offset_sigma_mv $samples $distinct [tcl::mathfunc::min {*}$offsets] [tcl::mathfunc::max {*}$offsets] $reads]
 if {$distinct < $samples / 4} {
     fail "only $distinct of $samples offset samples differ, so mismatch did not take effect"
 }

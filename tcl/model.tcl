@@ -86,43 +86,21 @@ proc model::read_path {table operations vdd} {
     return [dict create reads $reads worst $worst]
 }
 
-# the offset search with a shorter first transient
-# Each bisection step first runs to 2.5 ns and keeps that run only when the
-# latch and the output sit within 10 % of the rails, because a resolved
-# latch holds to the end of the 5 ns run. Any other step is run again to
-# 5 ns exactly as the deck runs it. The time step and breakpoints are the
-# deck's own, so the waveform up to 2.5 ns is the same one, and every step
-# reads as it does in the deck.
-proc model::quick_offset_search {text} {
-    set full "  tran 10p 5n\n"
-    set count [regexp -all -line {^\s*tran\s} $text]
-    if {$count != 1 || [string first $full $text] < 0} {
-        error "model: the offset deck does not hold exactly one '[string trim $full]' line"
+# header of one mismatch sample
+# The header holds the kit's mismatch switch at 0 and one seed. A sample
+# gets a copy with the switch at 1 and its own seed, as signoff writes the
+# header of its own samples, because a second .option seed is ignored.
+proc model::sample_header {header seed} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "model: seed '$seed' is not a whole number from 1"
     }
-    foreach name {out outb dout vdd} {
-        if {[string first "v($name)\[last\]" $text] < 0} {
-            error "model: the offset deck does not read v($name) at its last point"
-        }
+    if {[regsub -all -line {^\.param MC_MM_SWITCH=0\s*$} $header ".param MC_MM_SWITCH=1" header] != 1} {
+        error "model: the header does not set MC_MM_SWITCH=0 exactly once"
     }
-    set short [join {
-        "  tran 10p 2.5n"
-        ""
-        "  * keep the short run only if it settled"
-        "  let last = length(time) - 1"
-        "  let rail = v(vdd)[last]"
-        "  let settled_one = v(out)[last] gt 0.9 * rail & v(outb)[last] lt 0.1 * rail & v(dout)[last] gt 0.9 * rail"
-        "  let settled_zero = v(outb)[last] gt 0.9 * rail & v(out)[last] lt 0.1 * rail & v(dout)[last] lt 0.1 * rail"
-        "  if settled_one | settled_zero"
-        "    echo \"sense_offset step $&step: settled by 2.5 ns\""
-        "  else"
-        "    echo \"sense_offset step $&step: not settled by 2.5 ns, run again to 5 ns\""
-        "    destroy all"
-        "    reset"
-        "    tran 10p 5n"
-        "  end"
-        ""
-    } "\n"]
-    return [string map [list $full $short] $text]
+    if {[llength [regexp -all -inline -line {^\.option seed=\d+\s*$} $header]] != 1} {
+        error "model: the header does not set one .option seed"
+    }
+    return [regsub -line {^\.option seed=\d+\s*$} $header ".option seed=$seed"]
 }
 
 # pin levels of one operation

@@ -253,37 +253,31 @@ test model-path-5 {operations without a read stop the measure} -body {
     list [catch {model::read_path $table {{0 w 63 5} {1 w 59 10}} 1.8} message] $message
 } -result {1 {model: no read in the operations}}
 
-# the offset search with a shorter first transient
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+# header of a mismatch sample
+set nominal_header "* run at tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 25\n"
 
-test model-offset-1 {the sense_offset deck gets a 2.5 ns run and keeps its 5 ns run for steps that did not settle} -body {
-    set text [model::quick_offset_search [read_text [file join $root benches sense_offset.sp]]]
-    list [regexp -all -line {^\s*tran 10p 2\.5n$} $text] [regexp -all -line {^    tran 10p 5n$} $text] \
-        [regexp -all -line {^\s*tran\s} $text] [regexp -all -line {^  if settled_one \| settled_zero$} $text]
-} -result {1 1 2 1}
+test model-header-1 {a sample's header switches mismatch on and carries its seed} -body {
+    model::sample_header $nominal_header 17
+} -result "* run at tt\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=17\n.temp 25\n"
 
-test model-offset-2 {the rest of the deck is left as it was} -body {
-    set original [read_text [file join $root benches sense_offset.sp]]
-    set text [model::quick_offset_search $original]
-    set start [string first "  tran 10p 2.5n" $text]
-    set tail "    tran 10p 5n\n  end\n"
-    set stop [expr {[string first $tail $text] + [string length $tail] - 1}]
-    set rebuilt [string replace $text $start $stop "  tran 10p 5n\n"]
-    expr {$rebuilt eq $original}
-} -result 1
+test model-header-2 {the process switch and the rest of the header are left alone} -body {
+    set text [model::sample_header $nominal_header 3]
+    list [regexp -all -line {^\.param MC_PR_SWITCH=0$} $text] [regexp -all -line {^\.option seed=3$} $text] \
+        [regexp -all -line {^\.param MC_MM_SWITCH=0$} $text]
+} -result {1 1 0}
 
-test model-offset-3 {a deck with a second transient is refused} -body {
-    list [catch {model::quick_offset_search [read_text [file join $cases offset_two_tran.sp]]} message] $message
-} -result {1 {model: the offset deck does not hold exactly one 'tran 10p 5n' line}}
+test model-header-3 {a header without the mismatch switch is refused} -body {
+    list [catch {model::sample_header "* run at tt\n.option seed=1\n" 2} message] $message
+} -result {1 {model: the header does not set MC_MM_SWITCH=0 exactly once}}
 
-test model-offset-4 {a deck that does not read the output latch is refused} -body {
-    list [catch {model::quick_offset_search [read_text [file join $cases offset_no_dout.sp]]} message] $message
-} -result {1 {model: the offset deck does not read v(dout) at its last point}}
+test model-header-4 {a header with two seeds is refused} -body {
+    list [catch {model::sample_header "$nominal_header.option seed=5\n" 2} message] $message
+} -result {1 {model: the header does not set one .option seed}}
+
+test model-header-5 {a seed that is not a whole number from 1 is refused} -body {
+    list [catch {model::sample_header $nominal_header 0} message] $message \
+        [catch {model::sample_header $nominal_header x} other] $other
+} -result {1 {model: seed '0' is not a whole number from 1} 1 {model: seed 'x' is not a whole number from 1}}
 
 # address aliases of the bench pattern
 # Only addr[2] is caught: the list holds one word a row, and rows 2k and
