@@ -5,12 +5,13 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 STIMULUS := benches/checkerboard.spice benches/alternate.spice benches/disturb.spice benches/disturb_ic.spice
 RANDOM_STIMULUS := benches/random_words.spice benches/random_words_falling.spice benches/random_words.txt
-GENERATED := spice/sram_array.spice spice/sram_array_ic.spice $(STIMULUS) $(RANDOM_STIMULUS)
+GENERATED := spice/sram_array.spice spice/sram_array_ic.spice $(STIMULUS) $(RANDOM_STIMULUS) benches/worst_read.spice
 RTL := rtl/march_c.sv rtl/sram64x4_bist.sv
 COSIM_VVP := build/march_cosim/sram64x4_bist.vvp
 
 .PHONY: all netlists generated test readwrite off_current margins_300 active_blocks crossings model_params model_aliases \
-  random_words random_words_summary layout layout_png march_cosim march_cosim_forced bist_flow plots plot_runs plot_pictures clean
+  random_words random_words_summary sense_read_mc layout layout_png march_cosim march_cosim_forced bist_flow plots plot_runs \
+  plot_pictures clean
 
 all: netlists readwrite
 
@@ -49,6 +50,9 @@ spice/sram_array.spice spice/sram_array_ic.spice &: scripts/sram_array.tcl
 
 $(STIMULUS) &: scripts/stimulus.tcl tcl/pattern.tcl benches/pattern.txt
 	tclsh scripts/stimulus.tcl benches/pattern.txt benches
+
+benches/worst_read.spice: scripts/sense_read_mc.tcl tcl/sense_read_mc.tcl tcl/model.tcl tcl/stimulus.tcl tcl/pattern.tcl
+	tclsh scripts/sense_read_mc.tcl stimulus $@
 
 # compile the self-test wrapper for the d_cosim bench
 # The bench runs eight words, so that two rows and all four column positions
@@ -234,6 +238,20 @@ random_words: netlists layout $(RANDOM_STIMULUS)
 # table of every corner that make random_words has run
 random_words_summary:
 	tclsh scripts/random_words_summary.tcl $(RANDOM_RUNS)
+
+# the worst read of the model bench with mismatch on every device
+# Each sample is the whole macro, extracted array and schematic periphery,
+# through the model bench's four cycles. CI does not run this; the README
+# records a run. SENSE_READ_MC_CORNER picks another corner.
+SENSE_READ_MC_CORNER := ss_cold
+SENSE_READ_MC_SAMPLES := 40
+
+sense_read_mc: netlists layout
+	@echo "sense_read_mc: $(SENSE_READ_MC_SAMPLES) samples at $(SENSE_READ_MC_CORNER), two at a time"
+	signoff sim signoff/sram64x4.toml sense_read_mc --corner $(SENSE_READ_MC_CORNER) \
+	  --samples $(SENSE_READ_MC_SAMPLES) -j 2 --out build/sense_read_mc/$(SENSE_READ_MC_CORNER)
+	tclsh scripts/sense_read_mc.tcl summary build/sense_read_mc/$(SENSE_READ_MC_CORNER) \
+	  $(SENSE_READ_MC_CORNER) $(SENSE_READ_MC_SAMPLES)
 
 # address aliases that the benches' word list catches on the model
 model_aliases:
