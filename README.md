@@ -214,6 +214,24 @@ FOLDER 8` types out the first 8 writes and the reads of their words (16
 cycles). Run it in a copy of the project, with the copy's `tran` cut to the
 stop time in the stimulus' third line.
 
+### Worst read under mismatch
+
+`make sense_read_mc` runs the model bench's four cycles (write 63 as `0101`
+and 59 as `1010` over a background of 0, then read both) on the whole macro
+with the kit's mismatch on every device: cells, bitlines, column mux, sense
+amplifiers and output latches, replica column and the timing chain. The
+array is the extracted layout and the periphery its schematic. Its run at
+ss_cold, the corner of the smallest split, with 40 fixed seeds at the commit
+"Add make sense_read_mc, the model bench's worst read on the whole macro with
+mismatch on every device, with its own rowless bench, stimulus generator and
+summary" read all 80 words right. The least latch split where `sae` reaches
+the tail's level, over both reads and all four bits, was 210.2 mV (seed 6),
+and the samples' least splits ranged up to 282.6 mV with a sigma of 17 mV,
+against 254.7 mV from the same deck without mismatch (`signoff sim
+signoff/sram64x4.toml sense_read_mc --corner ss_cold --samples 0`). Their
+read access lay between 2.828 and 2.906 ns. The run is a check of the design
+and gates nothing.
+
 ## Model and self-test
 
 The rows of the model and the self-test logic come from the same CI run. The
@@ -406,6 +424,7 @@ SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 | `make layout` | Draws the bit cell, the dummy and replica cells and the array from their Magic scripts into `build/layout/`. |
 | `make test` | Runs the project's own tests (margin, bound and measurement code, stimulus, netlists, the model, the self-test benches' scripts, the flow's and the plots' readers) and ends with `N passed, N failed`. |
 | `make margins_300` | Runs 300 fixed-seed samples of `butterfly` at sf_hot and ff_hot and prints mean, sigma, mean minus 6.4 sigma and its lower 95% bound, the lower end of the Student's t interval of the mean less 6.4 times the upper end of Bonett's interval of the sigma, after E. Baravelli, L. De Marchi, N. Speciale, "VDD scalability of FinFET SRAMs: Robustness of different design options against LER-induced variations", Section 3.2. About 3 minutes. |
+| `make sense_read_mc` | Runs the model bench's worst read on the whole macro with mismatch on every device, 40 fixed seeds at ss_cold (`SENSE_READ_MC_CORNER=C` picks another corner), and prints each sample's least latch split and read access and the number of wrong reads. About 35 minutes on 2 free cores. |
 | `make active_blocks` | Runs the active stimulus at tt on a copy of the top netlist with a supply for each block, prints each block's current, and runs it again at `reltol=1e-4`. About 10 minutes. |
 | `make random_words` | Writes seeded random data into all 64 words and reads them back, at the corners of `RANDOM_CORNERS` (all five unless you give a list), at most `RANDOM_JOBS` at once, then prints the table of `make random_words_summary`. About 40 minutes a corner on one core. |
 | `make random_words_summary` | Prints one table over every corner folder in `build/random_words/`. |
