@@ -6,6 +6,12 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl sense_read_mc.tcl]
 set cases [file join $root tests cases sense_read_mc]
+source [file join $root tests case_tree.tcl]
+
+# copy a case under build/tests with its logs under their run names
+proc case_run {name} {
+    copy_case_tree [file join $::cases $name] [file join $::root build tests sense_read_mc $name]
+}
 set work [file join $root build tests sense_read_mc]
 file mkdir $work
 
@@ -62,32 +68,32 @@ test read-mc-summary-3 {a missing sample fails} -body {
 
 # run folders
 test read-mc-run-1 {a run folder gives each sample's figures and the totals} -body {
-    set summary [read_mc::read_run [file join $cases run_good] ss_cold 2]
+    set summary [read_mc::read_run [case_run run_good] ss_cold 2]
     list [dict get $summary wrong_reads] [dict get $summary least_split_mv] [dict get $summary least_sample] \
         [dict get $summary samples 1 access_ns]
 } -result {1 -12.6 2 2.912}
 
 test read-mc-run-2 {a run folder without a sample fails} -body {
-    list [catch {read_mc::read_run [file join $cases run_missing] ss_cold 2} message] \
+    list [catch {read_mc::read_run [case_run run_missing] ss_cold 2} message] \
         [string match "read_mc: sample 2 of 2 has no post output at *" $message]
 } -result {1 1}
 
 test read-mc-run-3 {a run folder with a garbled sample fails} -body {
-    list [catch {read_mc::read_run [file join $cases run_garbled] ss_cold 2} message] $message
+    list [catch {read_mc::read_run [case_run run_garbled] ss_cold 2} message] $message
 } -result {1 {read_mc: sample 2 prints split_mv as '25l.4', not a number}}
 
 test read-mc-run-4 {a run folder read for fewer samples than it holds fails} -body {
-    list [catch {read_mc::read_run [file join $cases run_good] ss_cold 1} message] $message
+    list [catch {read_mc::read_run [case_run run_good] ss_cold 1} message] $message
 } -result {1 {read_mc: 2 sample folders where 1 samples were asked for}}
 
 test read-mc-script-1 {the summary script prints the table and the totals} -body {
-    set output [exec tclsh [file join $root scripts sense_read_mc.tcl] summary [file join $cases run_good] ss_cold 2]
+    set output [exec tclsh [file join $root scripts sense_read_mc.tcl] summary [case_run run_good] ss_cold 2]
     list [regexp -all -line {^\| 2 \| 1 \| -12\.6 \| none \|$} $output] [regexp -line {^wrong_reads = 1$} $output] \
         [regexp -line {^least_split_mv = -12\.6$} $output]
 } -result {1 1 1}
 
 test read-mc-script-2 {the summary script fails on a garbled sample} -body {
-    catch {exec tclsh [file join $root scripts sense_read_mc.tcl] summary [file join $cases run_garbled] ss_cold 2} message
+    catch {exec tclsh [file join $root scripts sense_read_mc.tcl] summary [case_run run_garbled] ss_cold 2} message
     string match "*error: read_mc: sample 2 prints split_mv as '25l.4', not a number*" $message
 } -result 1
 
