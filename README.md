@@ -393,7 +393,7 @@ every cell in LVS, extracts them, and holds the array's leakage at ff_hot to
 | Array with replica column and dummy row | 92.56 x 46.24 um, 4,280 um2 (signoff's figure 4,357.7 um2) |
 | Bitline wiring (bl7, blb7) | 7.5 fF, 8.4 fF |
 | Word-line wiring | 25.5 fF; metal 2, about 41 ohm across the row |
-| Dummy word-line wiring | 22.0 fF; about 47 ohm to the lowest pulling cell |
+| Dummy word-line wiring | 22.0 fF; about 44 ohm to the pulling cell |
 | Replica bitline wiring | 7.3 fF |
 
 The capacitances are wiring only, from signoff's extraction; gates and
@@ -402,9 +402,13 @@ drawing moved sideways, never mirrored, so that the pairs match in
 orientation. The array mirrors rows and columns so that bitline contacts,
 substrate taps and supply diffusions are shared. Word lines run across each
 row in metal 2 and bitlines down each column in metal 1. The replica column
-sits at the far end of every row, with its own gates (four on `dwl`, the rest
-on ground). The dummy row at the top carries `dwl` across all 16 columns over
-32 access gates whose bitline contacts are left out.
+sits at the far end of every row, with its own gates (the top one on `dwl`,
+the rest on ground). A grounded metal 1 track runs down the boundary between
+column 15 and the replica column, tied to the ground rail of every row, so
+that the replica bitline's fall before `sae` does not reach `bl15` (0.077 fF
+of coupling left, against 1.58 fF without it). The dummy row at the top
+carries `dwl` across all 16 columns over 32 access gates whose bitline
+contacts are left out.
 
 ## Using it
 
@@ -471,14 +475,27 @@ gates the four low predecode lines, and so the selected word line, and the
 write driver enable `wre`. The write mux opens only in writes.
 
 In a read, the selected cells discharge one bitline of every column, and the
-sense nodes follow through the read mux. The dummy word line runs across the
-drawn row like any word line and then turns on four replica cells, which pull
-the replica bitline `rbl` down. The dummy word line rises ahead of the real ones by
-about the delay from `rbl` through the detector and the `sae` driver, so
-`sae` rises soon after the real word line, at a split set by the replica
-cells. `sae` turns the sense latch on and its isolation devices off, the
-output latch drives `dout`, and the read word line ends through `wle`. `dout`
-changes only in a read.
+sense nodes and the sense amplifiers' latch nodes follow through the read mux
+and the isolation devices. The dummy word line runs across the drawn row like
+any word line and then turns on one replica cell at the top of the replica
+column, which pulls the replica bitline `rbl` down. The dummy word line rises
+ahead of the real ones, and the one cell's current sets `sae` 0.14 ns
+(ff_hot) to 0.30 ns (ss_cold) after the real word line, once the split has
+built on the latch nodes. `sae` turns the sense latch's tail on and its
+isolation devices off, the output latch drives `dout`, and the read word line
+ends through `wle`. `dout` changes only in a read.
+
+The latch starts to evaluate where `sae` brings its tail device to its
+threshold (100 nA a square, 0.47 V at ff_hot to 0.68 V at ss_cold and
+fs_cold), while the isolation devices still conduct. The benches therefore
+take the split on the latch nodes at that instant, and the offset bench
+refers the sense amplifier's offset to the same nodes and instant. Each
+whole-macro deck finds the level from a probe of the tail device
+(`benches/tail_on.spice`) ramped before the first clock edge.
+
+The data register also switches in reads. The high-side hold stacks of the
+column mux have their data gates at the supply and their `wre` gates at the
+sense nodes, so a change of `wd` in a read does not reach `sbl` or `sblb`.
 
 In a write, `wre` turns on the driver of the selected column through the
 write mux, and the word line stays up for the whole high phase. The sense
