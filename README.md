@@ -393,8 +393,9 @@ every cell in LVS, extracts them, and holds the array's leakage at ff_hot to
 | Array with replica column and dummy row | 92.56 x 46.24 um, 4,280 um2 (signoff's figure 4,357.7 um2) |
 | Bitline wiring (bl7, blb7) | 7.5 fF, 8.4 fF |
 | Word-line wiring | 25.5 fF; metal 2, about 41 ohm across the row |
-| Dummy word-line wiring | 22.0 fF; about 44 ohm to the pulling cell |
-| Replica bitline wiring | 7.3 fF |
+| Dummy word-line wiring | 19.1 fF; about 44 ohm to the pulling cell |
+| Replica bitline wiring | 8.4 fF, 0.08 fF of it to `bl15` |
+| `bl15` wiring, beside the shield | 8.6 fF |
 
 The capacitances are wiring only, from signoff's extraction; gates and
 junctions come from the device models. Both halves of the cell are one
