@@ -43,6 +43,23 @@ test fault-log-ignored {a fault's sign-off log is not taken for a bench} -body {
     list $status [regexp {faults} $output] [regexp {printed no time} $output]
 } -result {0 0 0}
 
+test command-decks {a command bench adds up the ngspice logs in its run folder, not its own log} -body {
+    lassign [bench_times [case_folder timed]] status output
+    list $status [regexp {sram64x4 +model +1 +6\.0 +8\.0} $output] [regexp {900} $output]
+} -result {0 1 0}
+
+test command-without-spice {a command bench that ran no ngspice deck is named in a note and fails nothing} -body {
+    lassign [bench_times [case_folder timed]] status output
+    list $status [regexp {1 command runs ran no ngspice deck and add no time: bist_reset/tt} $output] \
+        [regexp {sram64x4 +bist_reset +1 +0\.0 +0\.0} $output]
+} -result {0 1 1}
+
+test total {the total adds every row, faults included} -body {
+    lassign [bench_times [case_folder timed]] status output
+    list [regexp {total +every bench run +5 +39\.8 +46\.0} $output] \
+        [regexp {used 46 core-seconds, one core a run with parsing included, 40 of them in analysis} $output]
+} -result {1 1}
+
 test untimed-fails {a run that printed no time fails the table} -body {
     lassign [bench_times [case_folder untimed]] status output
     list $status [regexp {active +1 .*1 runs printed no time} $output]
