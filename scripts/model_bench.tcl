@@ -140,22 +140,32 @@ run_spice model_macro.sp
 if {[catch {
     set table [waveform::load [file join $run_dir model_macro.dat]]
     set macro [readwrite::analyze $table $operations $vdd]
-    set path [model::read_path $table $operations $vdd]
 } message]} {
     fail $message
 }
 foreach line [dict get $macro messages] {
     progress "transistors: $line"
 }
-# A wrong read on transistors is a failure of the circuit, not of the run, so
-# the bench goes on and prints a figure that fails the row.
-set transistors_right 1
+
+# stop at a wrong read on transistors
+# A wrong read is a failure of the circuit, not of the run. The transistors
+# then give no access time for the model to agree with, so the bench prints
+# the row's failing figure at once, without the sense, standby, offset and
+# Icarus runs.
+set wrong ""
 if {[dict get $macro reads_ok] != [dict get $macro reads]} {
-    progress "transistors: read [dict get $macro reads_ok] of [dict get $macro reads] words right"
-    set transistors_right 0
+    set wrong "read [dict get $macro reads_ok] of [dict get $macro reads] words right"
 } elseif {![dict exists $macro access_ns]} {
-    progress "transistors: [dict get $macro access_failures] output edges never came"
-    set transistors_right 0
+    set wrong "[dict get $macro access_failures] output edges never came"
+}
+if {$wrong ne ""} {
+    progress "transistors: $wrong, so they give no access time to agree with; the error is printed as 1000 %, which fails the row"
+    puts "access_error_pct = 1000"
+    puts [format "spice_s = %.1f" $spice_seconds]
+    exit 0
+}
+if {[catch {model::read_path $table $operations $vdd} path]} {
+    fail $path
 }
 
 # segments and split of the read with the smallest split
@@ -286,15 +296,6 @@ puts [format "split_mv = %.2f" $split_mv]
 puts [format "offset_sigma_mv = %.3f" $offset_sigma_mv]
 puts [format "split_needed_mv = %.2f" [expr {6.4 * $offset_sigma_mv + 30.0}]]
 puts [format "standby_ua = %.5f" $standby_ua]
-if {!$transistors_right} {
-    progress "the transistors read a wrong word, so they give no access time to agree with; the error is printed as 1000 %, which fails the row"
-    if {[dict get $model_read unknown]} {
-        progress "the model's read came out unknown as well"
-    }
-    puts "access_error_pct = 1000"
-    puts [format "spice_s = %.1f" $spice_seconds]
-    exit 0
-}
 set transistor_access_ns [dict get $macro access_ns]
 puts [format "transistor_access_ns = %.4f" $transistor_access_ns]
 if {[dict get $model_read unknown]} {
