@@ -147,11 +147,20 @@ foreach line [dict get $macro messages] {
     progress "transistors: $line"
 }
 
+# print the row's failing figure and stop
+# The sense, standby, offset and Icarus runs are skipped once the row has
+# failed, since none of them could make it pass.
+proc stop_failing {reason} {
+    global spice_seconds
+    progress "$reason; the error is printed as 1000 %, which fails the row"
+    puts "access_error_pct = 1000"
+    puts [format "spice_s = %.1f" $spice_seconds]
+    exit 0
+}
+
 # stop at a wrong read on transistors
-# A wrong read is a failure of the circuit, not of the run. The transistors
-# then give no access time for the model to agree with, so the bench prints
-# the row's failing figure at once, without the sense, standby, offset and
-# Icarus runs.
+# A wrong read is a failure of the circuit, not of the run, and leaves no
+# access time for the model to agree with.
 set wrong ""
 if {[dict get $macro reads_ok] != [dict get $macro reads]} {
     set wrong "read [dict get $macro reads_ok] of [dict get $macro reads] words right"
@@ -159,10 +168,7 @@ if {[dict get $macro reads_ok] != [dict get $macro reads]} {
     set wrong "[dict get $macro access_failures] output edges never came"
 }
 if {$wrong ne ""} {
-    progress "transistors: $wrong, so they give no access time to agree with; the error is printed as 1000 %, which fails the row"
-    puts "access_error_pct = 1000"
-    puts [format "spice_s = %.1f" $spice_seconds]
-    exit 0
+    stop_failing "transistors: $wrong, so they give no access time to agree with"
 }
 if {[catch {model::read_path $table $operations $vdd} path]} {
     fail $path
@@ -182,6 +188,13 @@ set sae_split_mv [dict get $worst sae_split_mv]
 progress "segments and split from the read of cycle [dict get $worst cycle]"
 if {$clk_to_wle_ns <= 0 || $wle_to_sae_ns <= 0} {
     fail "the read of cycle [dict get $worst cycle] gave a segment of zero or less"
+}
+
+# stop at a split that no offset sigma lets through
+# The model needs a split of 30 mV plus 6.4 offset sigma, so below 30 mV its
+# read gives x whatever the offset runs find.
+if {$split_mv < 30.0} {
+    stop_failing [format "split %.1f mV on the latch is below the 30 mV that the model needs at any offset sigma, so its read gives x" $split_mv]
 }
 
 # sense enable to data out, the bitlines split as the sense inputs at sae
