@@ -285,6 +285,129 @@ and the run time, and record the three attempts at a shorter CI", took
 2,892 s with bench runs summing to about 19,200 s, on the same circuit and
 decks. The run time stays open in `signoff/pending` with that figure.
 
+### The cost of a cycle on the design with one pulling replica cell
+
+The runs below are on the design of the commit "Measure the split on the latch
+nodes where sae brings the tail to its threshold, from a probe of the tail
+device in each whole-macro deck, and keep the sense inputs' split at sae
+apart", with the array extracted and the periphery from its schematics, on the
+shared machine with five to eight other runs beside them. At the decks'
+settings a whole-macro run took 1,128 s to 1,221 s for 65 cycles (`readwrite`
+at tt, ss_cold and ff_hot, `droop` at ss_cold) and 678 s to 700 s for 31
+cycles (`disturb` and `disturb_droop` at ss_cold), that is 17 to 23 s a cycle.
+The analysis time of one deck varied by up to 15% between runs with the same
+iteration count, so compare attempts by their iterations and time points, or
+time them side by side.
+
+To see where a cycle goes, run the model bench's four cycles (write 63, write
+59, read 63, read 59) in a copy of a `readwrite` run folder, with `rusage all`
+in place of `rusage time`. At ss_cold the transient took 1,102 accepted and
+375 rejected time points and 5,693 Newton iterations, each about 10 ms of
+device evaluation and 2.5 ms of factoring. In the whole checkerboard at
+ss_cold a write cycle holds about 240 accepted points and a read about 295.
+The quiet phases, where the 0.5 ns step of `tran` caps the step, hold about 20
+of them at two iterations each. The rest lie in the 3 ns after each clock
+edge, at steps of 7 to 25 ps that the truncation test sets while the word
+line, the bitlines, `sae` and precharge move. Each of the eight breakpoints of
+a cycle (both ends of the two input ramps and the two clock ramps) restarts
+the step at a tenth of the last one and at first order, which costs two or
+three points more, about 8% of a cycle.
+
+The operating point costs 11 s to 57 s of every whole-macro run (41 Newton
+iterations at ss_cold, 42 at fs_cold, about 180 at tt, ff_hot and sf_hot,
+where plain Newton gives up after 100 and gmin stepping finishes). ngspice
+clears the matrix row of each of the 592 nodes with an `.ic` by looking up
+every node of the circuit at every iteration of the operating point, about 0.3 s
+an iteration here.
+
+Every attempt was compared with the deck as it stands, read by read: the
+access of every bit that moves, the latch split at the tail's level, the
+sense-input split and `sae`, and the highest unselected word line and the
+precharge margin of every cycle. The tolerance is the same words and reads,
+the bench's split figures within 5 mV, access within 1%, unselected word line
+within 5 mV, precharge margin within 10 ps and the tail level within 2 mV, and
+each read's split within 5 mV and `sae` within 5 ps. At ss_cold a change of
+nothing but the operating point's path (`option noopiter`, whose transient
+starts from the same state within 1 pV on every saved node) moved single reads
+by up to 11.7 mV of latch split, 15.5 ps of `sae` and 17.3 ps of precharge
+margin in `readwrite`, `disturb` and `disturb_droop`, while the bench figures
+moved by 1.8 mV and 1 ps at most. So at ss_cold a read may differ by that much
+as long as the bench figures hold and the reads move by no more than 1 mV and
+2 ps on average. At tt and ff_hot the same kind of change (`option itl1=1000`)
+moved no read by more than 0.8 mV and 0.6 ps.
+
+| Attempt | Run | Cost against the deck | Figures against the deck | Taken |
+|---|---|---|---|---|
+| Step cap of 1 ns (`tran 0.5n 100n 0 1n`) | four cycles, ss_cold | 5,515 iterations against 5,693 | tail level 2.6 mV lower, latch split up to 1.6 mV | no |
+| Step cap of 2 ns | four cycles, ss_cold and ff_hot | 5% and 7% fewer iterations | tail level 7.4 mV and 4.8 mV lower, latch split up to 2.7 mV | no |
+| Input and clock levels as B sources, `pwl(time, ...)` through the same corners, so with no breakpoints | four cycles, ff_hot | 5,358 iterations against 5,178, 372 rejected points against 336 | within 1.8 mV and 1.3 ps, precharge margin 8.7 ps | no |
+| Raised-cosine edges between the same corners, as B sources | four cycles, ff_hot | 5,169 iterations against 5,178, analysis 17% longer | `sae` 10 ps earlier | no |
+| `option minbreak=20p` and `60p` | four cycles, ss_cold | no time point changed | none | no |
+| `option abstol=1e-10` | four cycles, ss_cold | 1% fewer iterations | latch split within 0.3 mV | no |
+| `option noopiter` (gmin stepping at once) | operating point at each corner, then `readwrite` at tt, ss_cold and ff_hot and `droop`, `disturb` and `disturb_droop` at ss_cold | operating point 79 iterations at tt, ff_hot and sf_hot, 74 at ss_cold and 525 at fs_cold, about 60 s more in all over the five corners | identical at tt and ff_hot and in `droop`; at ss_cold it is the change that gives the scatter above | no |
+| Device bypass (`bypass=1`) | the same six runs, and the four cycles at tt, ss_cold and ff_hot timed side by side | 16%, 15% and 4% less analysis time in the side-by-side runs, the same iterations | split of the model's read 4.8 mV higher at tt (5.3 mV on the sense inputs), single reads up to 5.5 mV at tt and 7.3 mV and 11 ps at ss_cold, other bench figures within 2.4 mV and 3 ps | no |
+
+A longer step cap saves only the cheap points of the quiet phases, and the
+tail probe's ramp in the first 18 ns is then sampled at the longer step, so
+the level at which every split is taken is interpolated over 1 ns or 2 ns.
+Without breakpoints the solver rejects more points than the restarts cost.
+Device bypass lets a device skip its evaluation while its voltages move less
+than the Newton tolerance, 1.6 mV on a latch node at 1.62 V. At tt, where the
+deck holds single reads within 0.8 mV against itself, it moved the smallest
+split of the model's read by 5.5 mV, an error of its own on the figure that
+sets the sense margin and the model's validity.
+
+### Planted faults and bench order
+
+The sense enable fault (`tests/faults/sense_enable_from_dummy_wordline.patch`)
+ran the whole model bench at five corners, about 550 s to 640 s of ngspice
+each. The bench now stops and prints an agreement error of 1000 % as soon as
+the transistors read a wrong word, or when the smallest-split read holds less
+than 30 mV on the latch, since the model then gives x at any offset sigma.
+Under the fault, in a patched copy run with `signoff sim ... model` at each
+corner, the transistors read neither word right at tt, ss_cold, sf_hot and
+fs_cold, and at ff_hot both words came out right with -1.1 mV on the latch.
+The five corners took 119.5 s (tt), 122.2 s (ss_cold), 127.6 s (ff_hot), 95.6 s
+(sf_hot) and 94.1 s (fs_cold) of ngspice. The clean run at tt printed the
+same lines and the same parameter file as before.
+
+`signoff run` starts the bench runs in the order of the configuration, each
+bench at all its corners before the next, and runs no bench that no row uses
+(a three-bench configuration run with `-j 1` and `-j 2`). The configuration
+now lists `march_cosim` (one run of about 1,390 s) first, then `droop`,
+`readwrite`, `disturb_droop`, `disturb`, `model` and `active`, and the short
+runs last.
+
+### Estimate of the whole CI
+
+The table adds the runs above and, where no run was made here, the clean-clone
+CI at the commit "Let the model bench print a failing figure when the
+transistors read a wrong word, and run the sense block at 30 mV or more". The
+corners not run here are taken at the mean of those that were.
+
+| Bench | Runs | Core-seconds | From |
+|---|---|---|---|
+| `droop` | 5 | 6,100 | 1,221 s at ss_cold |
+| `readwrite` | 5 | 5,740 | 1,131 s (tt), 1,179 s (ss_cold), 1,128 s (ff_hot) |
+| `disturb_droop` | 5 | 3,500 | 700 s at ss_cold |
+| `disturb` | 5 | 3,390 | 678 s at ss_cold |
+| `model` | 5 | 3,000 | 552 s and 641 s of ngspice at tt |
+| `sense_offset` | 200 | 1,790 | the earlier CI |
+| `march_cosim` | 1 | 1,390 | the earlier CI |
+| `active`, `standby`, `butterfly` | 202 | 540 | the earlier CI |
+| planted faults | 6 | 690 | the five corners above and one `standby` run of 126 s |
+| total | | 26,140 | |
+
+That is about 3,200 s of bench runs on 8 cores with perfect packing, or about
+58 minutes with the build, the tests and the faults, and about 3.7 hours on
+two cores. The total stays twice the 13,000 core-seconds aimed at. The early
+stop of the model bench saves about 2,400 of them. No setting of the solver or
+shape of the stimulus tried here saves more than a few percent and keeps the
+figures. The cost is the truncation test that the sense point needs, at about
+1,400 Newton iterations a cycle over some 2,600 devices.
+
+
+
 ## A reset dropped the tolerance of the per-block run
 
 `make active_blocks` ran its second pass after a `reset` in the control
