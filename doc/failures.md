@@ -378,6 +378,32 @@ now lists `march_cosim` (one run of about 1,390 s) first, then `droop`,
 `readwrite`, `disturb_droop`, `disturb`, `model` and `active`, and the short
 runs last.
 
+### A looser truncation test on the later sense point
+
+The earlier attempts at `trtol=2` and `trtol=3` ran with device bypass and on
+the design whose `sae` rose with the word line. On the design with one pulling
+replica cell, whole `readwrite` runs were repeated at `trtol=3` and at the
+default (`trtol=7`), without bypass, from copies of the reference run folders
+above, three at a time beside three other runs:
+
+| Setting | Corner | Analysis (s) | `split_mv` (mV) | `access_ns` (ns) | Words |
+|---|---|---|---|---|---|
+| `trtol=1` (the deck) | tt | 1,131 | 317.0 | 1.903 | 16 |
+| `trtol=3` | tt | 799 | 306.5 | 1.930 | 16 |
+| `trtol=7` | tt | 663 | 248.7 | 1.978 | 16 |
+| `trtol=1` (the deck) | ss_cold | 1,179 | 252.8 | 2.856 | 16 |
+| `trtol=3` | ss_cold | 819 | 270.3 | 2.907 | 16 |
+| `trtol=7` | ss_cold | 615 | 150.7 | 2.986 | 16 |
+| `trtol=1` (the deck) | ff_hot | 1,128 | 330.7 | 1.441 | 16 |
+| `trtol=3` | ff_hot | 794 | 303.2 | 1.459 | 16 |
+| `trtol=7` | ff_hot | 599 | 292.1 | 1.508 | 16 |
+
+`trtol=3` saves about 30% and `trtol=7` about 45%, but the latch-node split
+moves by 10 to 27 mV and by 38 to 102 mV, and the access by 1% to 2% and 3% to
+5%, far outside the 5 mV and 1% that the comparison allows. The split is taken
+where the latch nodes move fastest, so the truncation test sets its accuracy.
+Not taken.
+
 ### Estimate of the whole CI
 
 The table adds the runs above and, where no run was made here, the clean-clone
