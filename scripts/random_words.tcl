@@ -33,29 +33,12 @@ if {$words < 64} {
 set cycles [llength $operations]
 set stop_ns [pattern::edge_ns $cycles]
 
-# gather the level of every pin in every cycle
-set cen {}
-set wen {}
-for {set bit 0} {$bit < 6} {incr bit} { set address($bit) {} }
-for {set bit 0} {$bit < 4} {incr bit} { set data($bit) {} }
-foreach operation $operations {
-    lassign $operation cycle kind word value
-    lappend cen 0
-    lappend wen [expr {$kind eq "r"}]
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend address($bit) [expr {($word >> $bit) & 1}]
-    }
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend data($bit) [expr {($value >> $bit) & 1}]
-    }
-}
-
 # write one stimulus file
 # The window timing is that of the checkerboard benches. The falling timing
 # changes each input once, at the falling edge before its cycle, and leaves
 # it quiet through the access.
 proc write_stimulus {path timing} {
-    global seed words cycles stop_ns cen wen address data
+    global seed words cycles stop_ns operations
     set note [expr {$words == 64 ? "all 64 words" : "the first $words words written, of all 64"}]
     set channel [open $path w]
     puts $channel "* sram64x4 random words stimulus, inputs on the $timing timing"
@@ -64,23 +47,15 @@ proc write_stimulus {path timing} {
         $cycles $pattern::period_ns $pattern::first_edge_ns [expr {$pattern::edge_ns * 1000}] $stop_ns]
     puts $channel "* Random data on $note, written in one shuffled order and read back in\n* another. random_words.txt beside this file lists the operations."
     if {$timing eq "window"} {
-        set source stimulus::window_source
+        set source window_source
         puts $channel [format "* Inputs hold each level only from %.1f ns before to %.1f ns after its edge\n* and carry the complement of the next level in between." \
             $stimulus::setup_ns $stimulus::hold_ns]
     } else {
-        set source stimulus::pwl_source
+        set source pwl_source
         puts $channel "* Inputs change at the falling edge before their cycle."
     }
     puts $channel "* Levels are 0 and 1 on the nodes <pin>_level. The deck scales them to the\n* high level of its inputs on <pin>_in."
-    puts $channel [stimulus::clock_source $cycles]
-    puts $channel [$source cen $cen 1]
-    puts $channel [$source wen $wen [lindex $wen end]]
-    for {set bit 0} {$bit < 6} {incr bit} {
-        puts $channel [$source addr${bit} $address($bit) [lindex $address($bit) end]]
-    }
-    for {set bit 0} {$bit < 4} {incr bit} {
-        puts $channel [$source din${bit} $data($bit) [lindex $data($bit) end]]
-    }
+    puts $channel [join [stimulus::operation_sources $operations $source] "\n"]
     close $channel
     puts "random_words: wrote $path ($cycles cycles, stop at [format %.0f $stop_ns] ns)"
 }

@@ -82,3 +82,37 @@ proc stimulus::clock_source {cycles} {
     }
     return [stimulus::format_source clk $points]
 }
+
+# level sources of the clock and every pin for a list of operations
+# Operations are {cycle kind address data}, every cycle enabled. SOURCE is
+# window_source or pwl_source, and the result holds one source a line.
+proc stimulus::operation_sources {operations source} {
+    if {$source ni {window_source pwl_source}} {
+        error "stimulus: unknown source shape '$source'"
+    }
+    set cen {}
+    set wen {}
+    for {set bit 0} {$bit < 6} {incr bit} { set address($bit) {} }
+    for {set bit 0} {$bit < 4} {incr bit} { set data($bit) {} }
+    foreach operation $operations {
+        lassign $operation cycle kind word value
+        lappend cen 0
+        lappend wen [expr {$kind eq "r"}]
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend address($bit) [expr {($word >> $bit) & 1}]
+        }
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend data($bit) [expr {($value >> $bit) & 1}]
+        }
+    }
+
+    set lines [list [clock_source [llength $operations]]]
+    lappend lines [$source cen $cen 1] [$source wen $wen [lindex $wen end]]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines [$source addr$bit $address($bit) [lindex $address($bit) end]]
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines [$source din$bit $data($bit) [lindex $data($bit) end]]
+    }
+    return $lines
+}
