@@ -31,12 +31,15 @@ save v(clk) v(wl) v(sae) v(pch_b) v(step_go) v(xsense.latch) v(xsense.latchb) v(
 * tolerance, prints an error and no offset.
 
 * search settings
-let reads_max = 8
+* A sample whose first reads straddle a flat stretch of the split can need
+* up to nine reads to close its bracket (fs_cold, seed 30).
+let reads_max = 12
 let tolerance_mv = 6
 let step_max = 20
 let slope_design = 70
 let coarse_design = 5
 let fine_limit = 250
+let spread_min_mv = 5
 let vdd_level = @vsupply[dc]
 let step_first = 2.65 * vdd_level
 let half = vdd_level / 2
@@ -44,11 +47,11 @@ let high = 0.9 * vdd_level
 let low = 0.1 * vdd_level
 
 * search state, one entry a read, kept in the constants plot between runs
-let steps = vector(8) * 0
-let splits = vector(8) * 0
-let coarses = vector(8) * 0
-let fines = vector(8) * 0
-let rights = vector(8) * 0
+let steps = vector(12) * 0
+let splits = vector(12) * 0
+let coarses = vector(12) * 0
+let fines = vector(12) * 0
+let rights = vector(12) * 0
 let step = step_first
 let count = 0
 let done = 0
@@ -151,10 +154,16 @@ while count lt reads_max
     let sum_xy = sum_xy + steps[index] * splits[index]
     let index = index + 1
   end
+  * Trust the fitted slope only once the steps spread far enough to move the
+  * split by several times the 1 to 2 mV by which one read varies with the
+  * time steps. Two close first reads at fs_cold, seed 9, fitted a rising
+  * split from that noise alone.
   let slope = slope_design
   let spread = sum_n * sum_xx - sum_x * sum_x
   if (count ge 2) & (spread gt 1e-6)
-    let slope = (sum_x * sum_y - sum_n * sum_xy) / spread
+    if sqrt(spread) / sum_n * slope_design ge spread_min_mv
+      let slope = (sum_x * sum_y - sum_n * sum_xy) / spread
+    end
   end
   if slope le 0
     echo "error: the split did not fall as the step grew"

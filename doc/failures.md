@@ -252,6 +252,23 @@ and keep the sense inputs' split at sae apart") read 16 of 16 words with a
 least latch-node split of 317.0 mV, 609.9 mV on the sense inputs at `sae`,
 and an access of 1.903 ns (1.870 ns before).
 
+## The offset search stopped on two samples at fs_cold
+
+The first run of the model bench at fs_cold with the new `sense_offset` deck
+(`signoff sim signoff/sram64x4.toml model`, five corners) stopped at seed 9:
+its first two reads, 0.04 V of step apart, gave splits of -16.2 mV and
+-14.9 mV, and the search fitted a split that rose with the step from that
+difference, which lies within the 1 to 2 mV by which one read varies with
+the time steps. The search now keeps the slope of its design until the steps
+spread far enough to move the split by 5 mV. A run of `sense_offset` at
+fs_cold then stopped at seed 30, whose first two reads sat on a flat stretch
+of the split, so the search overshot and then spent its eight reads halving
+the bracket, one read short of the 6 mV it must close to. The search may now
+take twelve reads. With both changes all 40 samples resolved at each of the
+five corners (`signoff sim ... sense_offset --corner C`), with a sigma of
+9.29, 9.38, 8.89, 9.31 and 9.41 mV at tt, ss_cold, ff_hot, sf_hot and
+fs_cold.
+
 ## CI over its 30 minutes
 
 The clean-clone CI run at the commit "Enter the third review's cases and the
