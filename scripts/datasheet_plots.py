@@ -363,9 +363,9 @@ def draw_cycle(plt, cycle, commit, path):
     axis.set_ylabel("V")
     axis.legend(fontsize=8, ncol=4, loc="upper center")
     axis.grid(alpha=0.3)
-    axis.set_title(f"Read of row {cycle['word_line']} at ss_cold: latch split {cycle['latch_split_mv']:.1f} mV "
-                   f"where sae reaches {cycle['tail_level']:.3f} V, clk to dout{READ_BIT} "
-                   f"{cycle['access_ns']:.2f} ns", fontsize=10)
+    axis.set_title(f"Read of row {cycle['word_line']} at ss_cold: clk to dout{READ_BIT} {cycle['access_ns']:.2f} ns\n"
+                   f"latch split {cycle['latch_split_mv']:.1f} mV where sae reaches the tail's level, "
+                   f"{cycle['tail_level']:.3f} V (dotted)", fontsize=10)
     footnote(figure, note("readwrite", "ss_cold", f"cycle {READ_CYCLE} of the checkerboard, no mismatch",
                           cycle["netlist"], cycle["data"], commit))
     save(figure, path)
