@@ -53,7 +53,7 @@ The high phase of the clock is the access and the low phase is the
 precharge. At the rising edge the macro registers `cen`, `wen`, `addr` and
 `din`. In a read the selected word line rises, the selected cells pull one
 bitline of each column down, and the sense amplifiers fire when the replica
-column shows that the bitline split is large enough. The output latches then
+column shows that the split has built up on the latch nodes. The output latches then
 drive `dout`, which holds its value until the next read. In a write the
 write drivers pull one bitline of the selected column low while the word line
 is up for the whole high phase. A disabled cycle (`cen` high) raises no word
@@ -97,11 +97,16 @@ every word still reads back right.
 
 The plot shows the second read of the checkerboard at ss_cold, the first in
 which every bit of `dout` moves: the word line of row 1, the sense amplifier
-inputs of bit 0 (`sbl0`, `sblb0`), the sense enable `sae` and `dout0`. The
-dotted line marks `sae` rising, at a split of 274.3 mV, and `dout0` crosses
-half the supply 2.70 ns after the clock. The same run repeated the figures of
-the table at ss_cold (16 words right, a least split of 197.8 mV and an access
-of 2.899 ns over the slowest read).
+inputs of bit 0 (`sbl0`, `sblb0`) and its latch nodes (`latch0`, `latchb0`),
+the sense enable `sae` and `dout0`. The dotted line marks `sae` reaching the
+level at which the latch's tail device starts to conduct (0.676 V at
+ss_cold), where the latch nodes hold 299.0 mV, and `dout0` crosses half the
+supply 2.80 ns after the clock. The latch then pulls `sbl0` down through the
+isolation devices, which still conduct. The run comes from `make plots` at
+the commit "Record the cost of a cycle, the attempts at a cheaper one, the
+early stop of the sense enable fault and the estimate of the whole CI" and
+read 16 of 16 words at ss_cold, with a least latch split of 252.8 mV and an
+access of 2.856 ns over the slowest read.
 
 ## Supply current
 
