@@ -207,8 +207,8 @@ project at every corner.
    * - T10
      - serious
      - CI ran 4,416 s on 8 cores on about 24,300 CPU-s, so a 2-core machine would need over three hours against CI's 120 minutes.
-     - Fewer time points a simulated cycle at an unchanged accuracy, planted faults aimed at runs that stop once the fault shows, and long runs first.
-     - ``.ci/run`` prints each bench's CPU time and the total; ``ci_run_time`` in ``signoff/pending`` while the total is above 13,000 CPU-s.
+     - The model bench stops as soon as the transistors read a wrong word, so the planted sense enable fault no longer runs it whole at five corners, and the configuration lists the long benches first. Fewer time points a cycle were sought in the solver's settings and the stimulus' edges, but every setting that saved more than a few percent moved the latch split or the access past the stated tolerance (Design failures, "CI over its 30 minutes"), so the cost of a cycle stands.
+     - ``.ci/run`` prints each bench's CPU time and the total; ``ci_run_time`` stays in ``signoff/pending`` with the figures of the clean-clone run and the attempts, since the total is above 13,000 CPU-s.
    * - T11
      - serious
      - The model's validity condition used the split of T9, so the model read a valid word where the transistors could not sense at 6.4 sigma.

@@ -123,11 +123,13 @@ proc figure {text name deck} {
 
 # the read of at most four cycles
 # Column 15 (bit 3 at column position 3) lies beside the replica bitline,
-# whose fall couples onto bl15 and takes the most from the split of a read
-# of 1 there. Cycle 3 repeats the checkerboard's smallest split: address 59
-# read as 1010 right after address 63 was read as 0101 on the same column.
-# The array starts at data 0, so every other cell on the column leaks onto
-# bl15. Every bit of dout moves in both reads.
+# whose fall coupled onto bl15 before the array's shield track and took the
+# most from the split of a read of 1 there. Cycle 3 reads address 59 as 1010
+# right after address 63 was read as 0101 on the same columns, so every bit
+# reads the opposite of the read before it on its sense amplifier. The array
+# starts at data 0, so every other cell on each column leaks onto its
+# bitline. Every bit of dout moves in both reads, and the parameters come
+# from the read and bit of least latch split.
 set operations {{0 w 63 5} {1 w 59 10} {2 r 63 5} {3 r 59 10}}
 set end_ns [pattern::edge_ns [llength $operations]]
 model::write_events [file join $run_dir model_events.txt] $operations $end_ns

@@ -41,7 +41,8 @@ every cell through four pins.
 ## Results
 
 The figures below come from one run, `signoff run signoff/sram64x4.toml`
-inside `.ci/run`, in a fresh clone of the commit "Let the model bench print a failing figure when the transistors read a wrong word, and run the sense block at 30 mV or more". The bit cell
+inside `.ci/run`, in a fresh clone of the commit "Record make crossings on the
+shielded array with its later sense enable". The bit cell
 and the array (with its replica column and dummy row) are the extracted
 layout, capacitance only; the periphery is its schematic with the estimated
 wire loads of `spice/sram_wireloads.spice`, `spice/sram_decoder.spice` and
@@ -49,33 +50,45 @@ wire loads of `spice/sram_wireloads.spice`, `spice/sram_decoder.spice` and
 1.62 V over 40 fixed-seed mismatch samples at each corner. One bench at one
 corner runs again with `signoff sim signoff/sram64x4.toml BENCH --corner C`.
 
+The split rows are the least latch-node split over every read and bit of the
+bench, taken where `sae` brings the sense amplifier's tail to its level
+(100 nA a square, from a probe of the tail device in each deck). The sense
+inputs' split at `sae`'s 50% point is printed beside it as `sae_split_mv`.
+
 | Row | Bench | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Status |
 |---|---|---|---|---|---|---|---|---|
 | `function_tt` (words) | readwrite | at least 16 | 16 | | | | | met |
 | `checkerboard_16_words` (words) | readwrite | at least 16 | 16 | 16 | 16 | 16 | 16 | met on the extracted array |
-| `read_access` (ns) | readwrite | at most 4, stretch | 1.870 | 2.899 | 1.399 | 2.388 | 2.317 | met |
-| `bitline_split_*` (mV) | readwrite | none, feeds the sense-margin goal | 149.4 | 197.8 | 133.2 | 145.7 | 154.8 | measured |
-| `unselected_wordline` (mV) | readwrite | at most 100 | 38.7 | 23.3 | 51.7 | 33.1 | 28.5 | met |
-| `precharge_after_wordline` (ns) | readwrite | at least 0.1 | 0.274 | 0.451 | 0.195 | 0.387 | 0.331 | met |
+| `read_access` (ns) | readwrite | at most 4, stretch | 1.903 | 2.856 | 1.441 | 2.427 | 2.314 | met |
+| `bitline_split_*` (mV) | readwrite | none, feeds the sense-margin goal | 317.0 | 252.8 | 330.7 | 267.0 | 298.8 | measured on the latch nodes |
+| `sae_split_mv` (mV) | readwrite | none | 609.9 | 438.5 | 654.0 | 523.6 | 519.5 | printed, no row |
+| tail's level (V) | readwrite | none | 0.577 | 0.676 | 0.467 | 0.487 | 0.680 | printed, no row |
+| word line to the tail's level (ns) | readwrite | none | 0.194 | 0.303 | 0.139 | 0.240 | 0.261 | printed, no row |
+| `unselected_wordline` (mV) | readwrite | at most 100 | 38.8 | 23.6 | 51.6 | 33.4 | 28.5 | met |
+| `precharge_after_wordline` (ns) | readwrite | at least 0.1 | 0.275 | 0.449 | 0.195 | 0.386 | 0.331 | met |
 | `droop_16_words` (words) | droop | at least 16 | 16 | 16 | 16 | 16 | 16 | met on the extracted array |
-| access under droop (ns) | droop | none | 2.361 | 4.353 | 1.625 | 3.187 | 3.286 | printed, no row |
-| split under droop (mV) | droop | none | 186.7 | 219.0 | 155.2 | 184.6 | 192.2 | printed, no row |
+| access under droop (ns) | droop | none | 2.389 | 4.283 | 1.672 | 3.218 | 3.298 | printed, no row |
+| split under droop (mV) | droop | none | 279.7 | 199.5 | 306.3 | 232.7 | 253.7 | printed, no row |
 | `disturb_words` (words) | disturb | at least 4 | 4 | 4 | 4 | 4 | 4 | met, 26 of 26 reads |
+| split in `disturb` (mV) | disturb | none | 314.4 | 253.2 | 330.2 | 268.7 | 307.2 | printed, no row |
 | `disturb_droop_words` (words) | disturb_droop | at least 4 | 4 | 4 | 4 | 4 | 4 | met, 26 of 26 reads |
+| split in `disturb_droop` (mV) | disturb_droop | none | 281.7 | 199.2 | 303.8 | 233.7 | 253.5 | printed, no row |
 | `read_snm_mean_*` (mV) | butterfly | none, feeds the goal | 374.5 | 396.6 | 346.8 | 316.6 | 426.6 | measured on the extracted cell |
 | `read_snm_sigma_*` (mV) | butterfly | none, feeds the goal | 5.41 | 5.62 | 5.38 | 5.48 | 5.49 | measured on the extracted cell |
 | `write_margin_mean_*` (mV) | butterfly | none, feeds the goal | 703.7 | 712.4 | 695.7 | 697.4 | 706.9 | measured on the extracted cell |
 | `write_margin_sigma_*` (mV) | butterfly | none, feeds the goal | 7.58 | 7.85 | 7.36 | 7.43 | 7.63 | measured on the extracted cell |
-| `sense_offset_sigma_*` (mV) | sense_offset | none, feeds the goal | 8.55 | 8.62 | 7.90 | 8.35 | 8.76 | measured |
+| `sense_offset_sigma_*` (mV) | sense_offset | none, feeds the goal | 9.29 | 9.38 | 8.89 | 9.31 | 9.41 | measured on the read path (extracted cells, schematic periphery) |
 | `standby_leakage` (uA) | standby | at most 2 | | | 0.0896 | | | met |
 | `standby_clock_parked_high` (uA) | standby | at most 2 | | | 0.0896 | | | met |
 | `standby_dout_hold` (mV) | standby | at most 50 | | | 0.0000025 | | | met, over all four outputs |
-| `active_current` (uA) | active | at most 150 | 118.27 | | | | | met, with every address and data pin moving each cycle |
+| `active_current` (uA) | active | at most 150 | 117.61 | | | | | met, with every address and data pin moving each cycle |
 
 The goals, mean minus 6.4 sigma at the worst corner, from the same run: read
 SNM 281.5 mV (at least 90), write margin 648.6 mV (at least 150), and sense
-margin 82.7 mV (at least 30, the split at ff_hot less 6.4 times its offset
-sigma). All three are met.
+margin 192.7 mV (at least 30, the split at ss_cold less 6.4 times its
+offset sigma). All three are met. Against the least split of any bench, 199.2
+mV in `disturb_droop` at ss_cold with the supply drooping at every word-line
+rise, the sense margin would be 139.2 mV.
 
 That run ended SIGNOFF PASS for `signoff/sram64x4.toml`: its 18 binding
 rows (12 locked, 6 from the design review) met at every corner they name,
@@ -84,29 +97,39 @@ SIGNOFF PASS as well, with its layout fault caught.
 
 The active current by block, from one run of `make active_blocks` at tt (the
 same stimulus on a copy of the top netlist with a supply for each block,
-extracted array, run at the commit "Run make active_blocks twice in one loop
-with no reset between, which had dropped the tolerance of the second run"):
+extracted array, schematic periphery, run at the commit "Record make
+crossings on the shielded array with its later sense enable"):
 
 | Block | Current (uA) |
 |---|---|
-| control (registers, clock phases, replica detector, `sae` driver) | 56.16 |
-| precharge | 27.11 |
-| decoder (predecoders, word-line and dummy word-line drivers) | 21.05 |
-| sense amplifiers and output latches | 9.44 |
-| column mux and write drivers | 4.51 |
+| control (registers, clock phases, replica detector, `sae` driver) | 55.76 |
+| precharge | 27.30 |
+| decoder (predecoders, word-line and dummy word-line drivers) | 20.56 |
+| sense amplifiers and output latches | 9.36 |
+| column mux and write drivers | 4.63 |
 | array with replica column and dummy row | 0.01 |
-| total | 118.28 |
+| total | 117.62 |
 
-The same run repeated at `reltol=1e-4` gave a total of 117.75 uA, 0.45% less.
+The same run repeated at `reltol=1e-4` gave a total of 117.00 uA, 0.53% less.
 
 The precharge margin takes `pch_b` as falling at 80% of the supply. At 90%
 the drooping rail of the droop benches crossed that level by itself, and
 their ff_hot runs printed -9.6 ns.
 
-The offset sigma of 7.9 to 8.8 mV is over the plan's budget of 8 mV at four
-corners. The latch devices were made smaller (1.5/0.3) so that the latch
-nodes follow the bitlines at a small split, which raised it from about 3 mV;
-the sense margin still clears its goal by 52 mV at the worst corner.
+`sense_offset` refers the sense amplifier's offset to the latch nodes at the
+instant where `sae` brings the tail to its level, with its input arriving as
+in the macro's read (`benches/sense_read.spice`). The macro's own clock
+generator, word-line and dummy word-line drivers, replica cell and `sae`
+driver time the read, within 2 ps of the whole macro from the word line to the
+tail's level (nominal runs of both). A real cell discharges `bl3` on a word-line pulse; the read
+before it, of the opposite data on column position 2, leaves its residue on
+the same sense amplifier, and the read mux then switches to position 3. Each
+sample has the kit's mismatch on every device of the deck: the cells, the
+mux, the sense amplifier, the output latch and the timing path. A step coupled through 2 fF onto `bl3` and `blb3` before the
+word line rises shifts the split; the search (described in the deck) finds
+the step at which the read flips, and the sample's offset is the latch split
+there, read off a straight line through every read of the sample. The sigma
+of 8.9 to 9.4 mV is over the plan's budget of 8 mV at every corner.
 
 `make margins_300` on the extracted cell (300 fixed-seed samples at 1.62 V,
 run at the commit "Merge the benches of the offset on the real column, the
@@ -239,8 +262,8 @@ last column names an earlier run that gave the same figure.
 
 | Row | Bench | Limit | Figure | Source | Earlier run |
 |---|---|---|---|---|---|
-| `model_access_agreement` (%) | model | at most 15 at every corner | 3.79 / 6.35 / 2.57 / 3.92 / 5.69 at tt / ss_cold / ff_hot / sf_hot / fs_cold | model against the extracted array and schematic periphery | the model bench at the commit "Take the model bench's standby, sense column, input sources and split from the benches that already had them" |
-| `march_cosim_tt` | march_cosim | at least 1 | 1 | controller in d_cosim, extracted array, schematic periphery | `signoff sim ... march_cosim --corner tt` at the commit "Form the March verdict with gt and lt, which the control language does not take for a redirection" |
+| `model_access_agreement` (%) | model | at most 15 at every corner | 0.98 / 0.64 / 0.93 / 1.02 / 0.45 at tt / ss_cold / ff_hot / sf_hot / fs_cold | model against the extracted array and schematic periphery | the model bench at the commit "Regenerate the model parameters with the latch-node split and the offset of the read path" |
+| `march_cosim_tt` | march_cosim | at least 1 | 1 | controller in d_cosim, extracted array, schematic periphery | none on the shielded array |
 | `bist_bench` (failures) | bist_bench | at most 0 | 0, and 30 of 31 injected faults raised `bist_fail` | model at ss_cold | `signoff sim ... bist_bench` at the commit "Merge the timed model, its command bench, the alias check and the sense enable fault" |
 | `bist_reset` (unknown outputs) | bist_reset | at most 0 | 0 | RTL | `signoff sim ... bist_reset` at the commit "Merge the self-test logic's OpenROAD flow, the datasheet plots and the datasheet draft" |
 | `bist_setup_slack` (ns) | bist_flow | at least 0 | 4.71 | routed sky130_fd_sc_hd block | `signoff sim ... bist_flow` at the same commit |
@@ -262,43 +285,49 @@ starts unknown.
 A read drives `dout` after the sum of three segments: `clk` to `wle`, `wle`
 to `sae` through the dummy word line and the replica column, and `sae` to
 `dout` into 10 fF. A write or a disabled cycle leaves `dout` as it was. If the
-corner's bitline split at `sae` is below 6.4 times the sense offset sigma plus
-30 mV, every read returns an unknown word. An input that changes inside the
+corner's split, taken on the latch nodes where `sae` brings the tail to its
+level, is below 6.4 times the sense offset sigma plus 30 mV, every read
+returns an unknown word. An input that changes inside the
 window of 0.5 ns on either side of the rising edge, or an unknown `cen`,
 `wen` or `addr` at the edge, spoils that cycle: a read returns an unknown word
 and a write leaves the addressed word unknown (every word, if the address is
 unknown).
 
-| Corner | `clk` to `wle` (ns) | `wle` to `sae` (ns) | `sae` to `dout` (ns) | Model access (ns) | Transistor access (ns) | Error (%) | Split at `sae` (mV) | Split needed (mV) | Offset sigma (mV) | Standby (uA) |
+| Corner | `clk` to `wle` (ns) | `wle` to `sae` (ns) | `sae` to `dout` (ns) | Model access (ns) | Transistor access (ns) | Error (%) | Latch split (mV) | Split needed (mV) | Offset sigma (mV) | Standby (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.9423 | 0.4436 | 0.4114 | 1.797 | 1.868 | 3.79 | 151.61 | 84.70 | 8.548 | 0.00477 |
-| ss_cold | 1.3893 | 0.6879 | 0.6263 | 2.704 | 2.887 | 6.35 | 201.62 | 85.17 | 8.620 | 0.00395 |
-| ff_hot | 0.7234 | 0.3333 | 0.3061 | 1.363 | 1.399 | 2.57 | 133.52 | 80.54 | 7.898 | 0.08961 |
-| sf_hot | 1.1882 | 0.5707 | 0.5334 | 2.292 | 2.386 | 3.92 | 147.60 | 83.45 | 8.352 | 0.01310 |
-| fs_cold | 1.1144 | 0.5499 | 0.5151 | 2.179 | 2.311 | 5.69 | 152.63 | 86.04 | 8.756 | 0.00393 |
+| tt | 0.9422 | 0.5606 | 0.3792 | 1.882 | 1.901 | 0.98 | 317.00 | 89.43 | 9.286 | 0.00477 |
+| ss_cold | 1.3861 | 0.8423 | 0.6078 | 2.836 | 2.854 | 0.64 | 254.67 | 90.05 | 9.383 | 0.00394 |
+| ff_hot | 0.7234 | 0.4257 | 0.2756 | 1.425 | 1.438 | 0.93 | 329.40 | 86.89 | 8.890 | 0.08961 |
+| sf_hot | 1.1882 | 0.7158 | 0.4965 | 2.401 | 2.426 | 1.02 | 268.54 | 89.61 | 9.315 | 0.01307 |
+| fs_cold | 1.1173 | 0.6948 | 0.4855 | 2.298 | 2.308 | 0.45 | 306.70 | 90.23 | 9.411 | 0.00393 |
 
 The table comes from the model bench at the five corners (`signoff sim
 signoff/sram64x4.toml model`, which `make model_params` runs) at the commit
-"Take the model bench's standby, sense column, input sources and split from the benches that already had them". The model access is the model's, in Icarus.
-Every other column comes from the transistors, with the drawn array extracted
-and the periphery on its schematics. The model reads 2.6% to 6.4% fast,
-mostly because `sae` to `dout` on bit 3 of column 15 is slower in the whole
-macro than in the sense block run at the same split. The standby figure is
-that of the `standby` bench's own deck at the corner (the higher of the two
-parked clock levels after 10 us each).
+"Regenerate the model parameters with the latch-node split and the offset of
+the read path", and the clean-clone CI run named above gave the same figures.
+The model access is the model's, in Icarus. Every other column comes from the
+transistors, with the drawn array extracted and the periphery on its
+schematics. The model reads 0.5% to 1.0% fast. The standby figure is that of
+the `standby` bench's own deck at the corner (the higher of the two parked
+clock levels after 10 us each).
 
 The `model` bench runs four cycles on the whole macro at its corner (write
 word 63 as `0101`, write word 59 as `1010`, read 63, read 59, over a
 background of 0, with the inputs switching as in the checkerboard benches).
-The read of word 59 has the smallest split that the checkerboard shows: bit 3
-lies in column 15, beside the replica bitline, whose fall takes about 50 mV
-from a read of 1 there, and the read before it leaves a 0 on the same column.
-`clk` to `wle`, `wle` to `sae` and the split come from that read. `sae` to
-`dout` comes from a run of the sense amplifier and output latch alone at that
-split, the offset sigma from 40 fixed-seed samples (the same as those of
-`sense_offset`), and the standby current from the `standby` deck. The bench
-writes the parameter file, runs the same four cycles on the model in Icarus,
-and prints the error of the model's slower read against the slower read on the transistors (clock to the last bit of `dout`).
+Every bit of the read of 59 is the opposite of the read before it on its sense
+amplifier, and bit 3 lies in column 15, beside the replica bitline. `clk` to
+`wle`, `wle` to `sae` and the split come from the read and bit with the least
+latch split (the read of 59, bit 1, at four corners and the read of 63, bit 2,
+at fs_cold). `wle` to `sae` runs to `sae`'s 50% point. `sae` to `dout` comes
+from a run of the sense amplifier and output latch alone, with the sense
+inputs' split at `sae`'s 50% point of the same read, the offset sigma from
+the 40 fixed-seed samples of `sense_offset`, and the standby current from the
+`standby` deck. The bench writes the parameter file, runs the same four
+cycles on the model in Icarus, and prints the error of the model's slower
+read against the slower read on the transistors (clock to the last bit of
+`dout`). It stops and prints an error of 1000 % as soon as the transistors
+read a wrong word, or when the latch split is below 30 mV, since the model
+then gives x at any offset sigma.
 
 The benches' 16-word checkerboard was run on the model with each single
 address bit tied to 0 and to 1 (`make model_aliases`). It catches only
@@ -363,7 +392,7 @@ pins are ports: the outputs to the macro must hold from 0.5 ns before to
 0.5 ns after the rising edge, and `dout` arrives after the slowest corner's
 model access time for setup and the fastest corner's for hold. The worst
 setup and hold paths are the recovery and removal of `rst_n`. The paths from
-`dout` keep 16.13 ns of setup slack and 1.49 ns of hold slack.
+`dout` keep 16.00 ns of setup slack and 1.55 ns of hold slack.
 
 ### Planted faults
 
@@ -373,7 +402,7 @@ first lines of each patch say that it is a deliberate test bug.
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/faults/row_driver_short_pullup.patch` | every word-line driver given a pull-up of minimum length, which leaks in standby | `standby_leakage` |
-| `tests/faults/sense_enable_from_dummy_wordline.patch` | the `sae` gates fed from the dummy word line instead of the replica detector, so `sae` fires before the split is valid | `model_access_agreement`, through the model's unknown read |
+| `tests/faults/sense_enable_from_dummy_wordline.patch` | the `sae` gates fed from the dummy word line instead of the replica detector, so `sae` fires before the split is valid | `model_access_agreement`: the model bench stops at the first wrong word on the transistors, or at a latch split below 30 mV, and prints an error of 1000 % |
 | `tests/faults/array_shifted_contact.patch` | a shifted contact in the array's layout script | DRC in `signoff/sram_array.toml` |
 | `tests/faults/march_element_order.patch` | down(r0,w1) run in ascending order | `bist_bench`, through the operation trace and two coupling faults |
 
@@ -532,22 +561,26 @@ column position is `addr[1:0]`.
 ## Run time
 
 Every whole-macro run simulates about 2,600 transistors, 1,728 of them in the
-extracted array, at about 65 ms a time point, and a cycle takes about 250
-points with the tightened truncation test. In the clean-clone CI run at the
-commit "Report the model and the self-test logic, and take their rows off the
-pending list", the `readwrite` and `droop` runs took about 1,000 s of analysis
-each, `disturb` and `disturb_droop` 500 to 600 s each, `march_cosim` 1,196 s,
-`sense_offset` about 10 s a sample (the analysis time that ngspice prints
-covers only the last of its eight transients), and the `model` bench about
-420 s of ngspice a corner. `signoff run signoff/sram64x4.toml` took 3,301 s
-and the whole CI 3,334 s on 8 cores, past the 30 minutes that CI aims at; the
-deck runs alone sum to about 19,700 s, and the `model` bench adds about
-2,000 s with as much again for its planted fault. A looser truncation test,
-device bypass and a shorter offset run were tried and not taken, because each
-moved the sense point or risked an unresolved latch (`doc/failures.md`, "CI
-over its 30 minutes"), so the run time stays open in `signoff/pending`. In
-the next clean-clone run, at the commit "Let the model bench print a failing
-figure when the transistors read a wrong word, and run the sense block at
-30 mV or more", the planted sense enable fault ran the whole model bench at
-five corners, so the fault check took 1,239 s, `signoff run
-signoff/sram64x4.toml` 4,383 s and the whole CI 4,416 s.
+extracted array, and a cycle takes about 250 to 300 time points and some
+1,400 Newton iterations with the tightened truncation test that the sense
+point needs. In the clean-clone CI run named under Results, `.ci/run` printed
+the core-seconds of every bench beside its table: 37,540 in all, of which
+`droop` and `readwrite` took 9,375 and 9,234 (about 1,850 s a run), `disturb_droop`
+and `disturb` 4,834 and 4,426, the `model` bench 3,718, `sense_offset` 2,233,
+`march_cosim` 2,030, the planted faults 1,010 (the sense enable fault 810 at
+five corners, since the model bench now stops at its first wrong word), and
+the short benches 681. `signoff run signoff/sram64x4.toml` took 5,451 s and
+the whole CI 5,526 s on 8 cores, past the 30 minutes that CI aims at, and two
+cores would need over five hours for the bench runs alone.
+
+The same decks took 1,128 s to 1,221 s of analysis a run in earlier runs
+with five to eight others beside them and 1,740 s to 1,979 s in this one, so
+the figure moves by about 60% with the machine and its load. `signoff` starts
+the benches in the order of the first row that uses each, the locked rows
+first, so `disturb` and `disturb_droop`, whose rows are the project's own,
+started last, and about the last 20 minutes ran six or fewer runs on the 8
+cores. A looser truncation test, device bypass, longer step caps, inputs
+without breakpoints, raised-cosine edges and other solver settings were tried;
+each saved a few percent or moved the latch split or the access past the
+stated tolerance (Design failures, "CI over its 30 minutes"), so the run time
+stays open in `signoff/pending`.

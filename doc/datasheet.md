@@ -80,18 +80,18 @@ most four cycles), and the error is taken against that read.
 
 | Corner | Slowest read of the pattern on transistors (ns) | Model (ns) | Model bench read on transistors (ns) | Model error (%) |
 |---|---|---|---|---|
-| tt | 1.870 | 1.797 | 1.868 | 3.79 |
-| ss_cold | 2.899 | 2.704 | 2.887 | 6.35 |
-| ff_hot | 1.399 | 1.363 | 1.399 | 2.57 |
-| sf_hot | 2.388 | 2.292 | 2.386 | 3.92 |
-| fs_cold | 2.317 | 2.179 | 2.311 | 5.69 |
+| tt | 1.903 | 1.882 | 1.901 | 0.98 |
+| ss_cold | 2.856 | 2.836 | 2.854 | 0.64 |
+| ff_hot | 1.441 | 1.425 | 1.438 | 0.93 |
+| sf_hot | 2.427 | 2.401 | 2.426 | 1.02 |
+| fs_cold | 2.314 | 2.298 | 2.308 | 0.45 |
 
 The model must agree with the transistors within 15% at every corner.
 
 The specification allows at most 4 ns at the worst corner as a stretch goal,
 and the hard limit is half the period. With a 180 mV supply droop at every
-word-line rise (the `droop` bench) the access grows to 4.353 ns at ss_cold and
-every word still reads back right.
+word-line rise (the `droop` bench) the access grows to 4.283 ns at ss_cold and
+every word still reads back right, with a least latch split of 199.5 mV.
 
 ![One read at ss_cold](read_cycle_ss_cold.png)
 
@@ -118,11 +118,11 @@ included.
 | Standby | ff_hot, chip disabled, clock stopped, the higher of its two levels | 0.0896 uA | at most 2 uA |
 | Standby | ff_hot, clock stopped high | 0.0896 uA | at most 2 uA |
 | `dout` drift in standby | ff_hot, 20 us at either clock level | 0.0000025 mV | at most 50 mV |
-| Active | tt, reads and writes alternating at 50 MHz, every address and data pin moving each cycle | 118.27 uA | at most 150 uA |
+| Active | tt, reads and writes alternating at 50 MHz, every address and data pin moving each cycle | 117.61 uA | at most 150 uA |
 
-Of the active current, the control block draws 56.16 uA, precharge 27.11 uA,
-the decoder 21.05 uA, the sense amplifiers and output latches 9.44 uA, the
-column mux and write drivers 4.51 uA and the array 0.01 uA (`make
+Of the active current, the control block draws 55.76 uA, precharge 27.30 uA,
+the decoder 20.56 uA, the sense amplifiers and output latches 9.36 uA, the
+column mux and write drivers 4.63 uA and the array 0.01 uA (`make
 active_blocks` at tt).
 
 ## Noise margins
@@ -140,22 +140,39 @@ without mismatch there, with a read SNM of 322.3 mV and a write margin of
 
 Over 40 fixed-seed mismatch samples at each corner:
 
-| Corner | Read SNM mean (mV) | Sigma (mV) | Write margin mean (mV) | Sigma (mV) | Bitline split at `sae` (mV) | Sense offset sigma (mV) |
-|---|---|---|---|---|---|---|
-| tt | 374.5 | 5.41 | 703.7 | 7.58 | 149.4 | 8.55 |
-| ss_cold | 396.6 | 5.62 | 712.4 | 7.85 | 197.8 | 8.62 |
-| ff_hot | 346.8 | 5.38 | 695.7 | 7.36 | 133.2 | 7.90 |
-| sf_hot | 316.6 | 5.48 | 697.4 | 7.43 | 145.7 | 8.35 |
-| fs_cold | 426.6 | 5.49 | 706.9 | 7.63 | 154.8 | 8.76 |
+| Corner | Read SNM mean (mV) | Sigma (mV) | Write margin mean (mV) | Sigma (mV) | Latch split (mV) | Sense offset sigma (mV) | Sense margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 374.5 | 5.41 | 703.7 | 7.58 | 317.0 | 9.29 | 257.6 |
+| ss_cold | 396.6 | 5.62 | 712.4 | 7.85 | 252.8 | 9.38 | 192.7 |
+| ff_hot | 346.8 | 5.38 | 695.7 | 7.36 | 330.7 | 8.89 | 273.8 |
+| sf_hot | 316.6 | 5.48 | 697.4 | 7.43 | 267.0 | 9.31 | 207.4 |
+| fs_cold | 426.6 | 5.49 | 706.9 | 7.63 | 298.8 | 9.41 | 238.6 |
 
 The design goals take the mean less 6.4 sigma at the worst corner. The
-sense margin is the bitline split less 6.4 times the offset sigma.
+latch split is the least over the 32 reads and four bits of the checkerboard
+(`readwrite`), taken on the sense amplifier's latch nodes where `sae` brings
+its tail device to 100 nA a square, the instant at which the latch starts to
+evaluate. The offset comes from `sense_offset`, which refers it to the same
+nodes and instant on the macro's own read path: a real cell discharging the
+bitline, the read before it of the opposite data on the same sense amplifier
+from another column position, and `sae` from the macro's replica timing. The
+sense margin is the latch split less 6.4 times the offset sigma.
 
 | Goal | Worst corner | Figure | Required |
 |---|---|---|---|
 | Read SNM, mean - 6.4 sigma | sf_hot | 281.5 mV | at least 90 mV |
 | Write margin, mean - 6.4 sigma | sf_hot | 648.6 mV | at least 150 mV |
-| Sense margin | ff_hot | 82.7 mV | at least 30 mV |
+| Sense margin | ss_cold | 192.7 mV | at least 30 mV |
+
+Two runs outside the sign-off check the read beyond the checkerboard, on the
+extracted array and the schematic periphery. Random data written into all 64
+words in one shuffled order and read back in another (`make random_words`,
+seed 1) read every word right at all five corners, with a least latch split
+within 0.7 mV of the checkerboard's at four corners and 5.8 mV above it at
+fs_cold. The model bench's read of word 59 after word 63, with the kit's
+mismatch on every device of the macro (`make sense_read_mc`, 40 fixed seeds
+at ss_cold), read all 80 words right with a least latch split of 210.2 mV.
+The README names the commits of both runs.
 
 A 40-sample estimate of sigma is itself uncertain, so the margins were also
 run over 300 fixed-seed samples at the two corners that bound them. The lower
@@ -250,9 +267,9 @@ of sky130_fd_sc_hd, with a 5% derate on every delay and the macro's pins
 constrained as follows: its inputs held from 0.5 ns before to 0.5 ns after
 the rising edge, and `sram_dout` arriving after the slowest corner's access
 time for setup and the fastest corner's for hold. The model's parameter files
-give 2.704 ns (ss_cold) and 1.363 ns (ff_hot). The worst paths below do not
-pass through `sram_dout`, whose paths keep 16.13 ns of setup slack and
-1.49 ns of hold slack.
+give 2.836 ns (ss_cold) and 1.425 ns (ff_hot). The worst paths below do not
+pass through `sram_dout`, whose paths keep 16.00 ns of setup slack and
+1.55 ns of hold slack.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -265,25 +282,27 @@ pass through `sram_dout`, whose paths keep 16.13 ns of setup slack and
 
 The timed SystemVerilog model (`model/sram64x4.sv`) reads one parameter file
 for each corner, `model/params/CORNER.txt`. The read access is the sum of the
-three segments. A read whose bitline split at `sae` falls below 6.4 times the
-sense offset sigma plus 30 mV returns an unknown word.
+three segments. A read whose latch split, where `sae` brings the sense
+amplifier's tail to its level, falls below 6.4 times the sense offset sigma
+plus 30 mV returns an unknown word.
 
-| Corner | clk to `wle` (ns) | `wle` to `sae` (ns) | `sae` to `dout` (ns) | Access (ns) | Split at `sae` (mV) | Offset sigma (mV) | Standby (uA) |
+| Corner | clk to `wle` (ns) | `wle` to `sae` (ns) | `sae` to `dout` (ns) | Access (ns) | Latch split (mV) | Offset sigma (mV) | Standby (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.9423 | 0.4436 | 0.4114 | 1.797 | 151.61 | 8.548 | 0.00477 |
-| ss_cold | 1.3893 | 0.6879 | 0.6263 | 2.704 | 201.62 | 8.620 | 0.00395 |
-| ff_hot | 0.7234 | 0.3333 | 0.3061 | 1.363 | 133.52 | 7.898 | 0.08961 |
-| sf_hot | 1.1882 | 0.5707 | 0.5334 | 2.292 | 147.60 | 8.352 | 0.01310 |
-| fs_cold | 1.1144 | 0.5499 | 0.5151 | 2.179 | 152.63 | 8.756 | 0.00393 |
+| tt | 0.9422 | 0.5606 | 0.3792 | 1.882 | 317.00 | 9.286 | 0.00477 |
+| ss_cold | 1.3861 | 0.8423 | 0.6078 | 2.836 | 254.67 | 9.383 | 0.00394 |
+| ff_hot | 0.7234 | 0.4257 | 0.2756 | 1.425 | 329.40 | 8.890 | 0.08961 |
+| sf_hot | 1.1882 | 0.7158 | 0.4965 | 2.401 | 268.54 | 9.315 | 0.01307 |
+| fs_cold | 1.1173 | 0.6948 | 0.4855 | 2.298 | 306.70 | 9.411 | 0.00393 |
 
 The model bench measures each parameter on the transistors at its corner,
-with the drawn array extracted and the periphery on its schematics. The
-split and the first two segments come from the read with the smallest split
-that the checkerboard shows (a read of 1 on column 15, beside the replica
-bitline, right after a read of 0 there), and `sae` to `dout` from the sense
-amplifier and output latch alone at that split. Every split clears the
-validity condition, 6.4 times the offset sigma plus 30 mV (at most 86.0 mV,
-at fs_cold), by at least 53 mV (at ff_hot).
+with the drawn array extracted and the periphery on its schematics, in two
+reads in which every bit reads the opposite of the read before it on its sense
+amplifier. The split and the first two segments come from the read and bit
+of least latch split, `sae` to `dout` from the sense amplifier and output
+latch alone at the sense inputs' split of that read at `sae`'s 50% point, and
+the offset sigma from the 40 samples of the offset bench. Every split clears
+the validity condition, 6.4 times the offset sigma plus 30 mV (at most
+90.2 mV, at fs_cold), by at least 164 mV (at ss_cold).
 
 ## Where the figures come from
 
@@ -292,11 +311,11 @@ the timing table. Every other figure comes from transistors or from the flow.
 
 | Figures | Run | Netlist |
 |---|---|---|
-| Function, access time, bitline split, currents, 40-sample margins and offset, the model's error, the self-test rows | `signoff run signoff/sram64x4.toml` inside `.ci/run`, in a fresh clone of the commit "Let the model bench print a failing figure when the transistors read a wrong word, and run the sense block at 30 mV or more", which ended SIGNOFF PASS | extracted bit cell and array (capacitance only), schematic periphery with estimated wire loads |
-| Current by block | `make active_blocks` at tt, at the commit "Run make active_blocks twice in one loop with no reset between, which had dropped the tolerance of the second run" | extracted array, schematic periphery |
+| Function, access time, latch split, currents, 40-sample margins and offset, the model's error, the self-test rows | `signoff run signoff/sram64x4.toml` inside `.ci/run`, in a fresh clone of the commit "Record make crossings on the shielded array with its later sense enable", which ended SIGNOFF PASS | extracted bit cell and array (capacitance only), schematic periphery with estimated wire loads |
+| Current by block | `make active_blocks` at tt, at the commit "Record make crossings on the shielded array with its later sense enable" | extracted array, schematic periphery |
 | 300-sample margins and their bounds | `make margins_300` at the commit "Merge the benches of the offset on the real column, the disturb runs, the drooping inputs and the fair active stimulus" | extracted bit cell |
 | Cell and array areas | `make layout` and `signoff run signoff/sram_array.toml` | drawn layout |
 | Plots | `make plots`, at the commit named in each plot's footnote | as each footnote says |
-| Model parameters (`model/params/`) | the model bench at the five corners (as `make model_params` runs it) at the commit "Take the model bench's standby, sense column, input sources and split from the benches that already had them", equal to those of the CI run | model, with parameters from transistor runs on the extracted array and schematic periphery |
+| Model parameters (`model/params/`) | the model bench at the five corners (as `make model_params` runs it) at the commit "Regenerate the model parameters with the latch-node split and the offset of the read path", equal to those of the CI run | model, with parameters from transistor runs on the extracted array and schematic periphery |
 | Self-test controller | `bist_flow` in the same CI run, with the committed parameter files; port paths in `6_port_paths.rpt` of its reports | OpenROAD flow, routed |
 | Periphery area estimate | transistor count of the periphery's netlists, and the placed block of `make bist_flow` | schematic |

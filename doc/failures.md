@@ -393,7 +393,12 @@ bench at all its corners before the next, and runs no bench that no row uses
 (a three-bench configuration run with `-j 1` and `-j 2`). The configuration
 now lists `march_cosim` (one run of about 1,390 s) first, then `droop`,
 `readwrite`, `disturb_droop`, `disturb`, `model` and `active`, and the short
-runs last.
+runs last. In the whole configuration this did not hold: the clean-clone run
+below started `readwrite` and `droop` first, then `standby`, `active`,
+`butterfly`, `sense_offset`, `model` and `march_cosim`, and `disturb` and
+`disturb_droop` last. That is the order of the first row that uses each
+bench, the rows of the included locked file first and the project's own rows
+after them, and no order of the configuration's benches moves it.
 
 ### A looser truncation test on the later sense point
 
@@ -448,6 +453,37 @@ stop of the model bench saves about 2,400 of them. No setting of the solver or
 shape of the stimulus tried here saves more than a few percent and keeps the
 figures. The cost is the truncation test that the sense point needs, at about
 1,400 Newton iterations a cycle over some 2,600 devices.
+
+### The clean-clone run on the shielded array
+
+`.ci/run` in a fresh clone of the commit "Record make crossings on the shielded
+array with its later sense enable" passed with SIGNOFF PASS on both
+configurations, in 5,526 s on 8 cores. It printed these core-seconds, summed
+over each bench's runs (elapsed time of each run, parsing included):
+
+| Bench | Runs | Core-seconds | Analysis of one run (s) |
+|---|---|---|---|
+| `droop` | 5 | 9,375 | 1,770 to 1,979 |
+| `readwrite` | 5 | 9,234 | 1,740 to 1,923 |
+| `disturb_droop` | 5 | 4,834 | 927 to 984 |
+| `disturb` | 5 | 4,426 | 797 to 934 |
+| `model` | 5 | 3,718 | 186 for the four cycles at tt |
+| `sense_offset` | 200 | 2,233 | |
+| `march_cosim` | 1 | 2,030 | 2,017 |
+| `active`, `standby`, `butterfly` | 202 | 664 | |
+| planted faults | 7 | 1,010 | the sense enable fault 810 over five corners |
+| `array_leakage` (`signoff/sram_array.toml`) | 1 | 17 | |
+| total | 439 | 37,540 | |
+
+The same decks took 1,128 s to 1,221 s of analysis a whole run in the cost
+table above and 1,740 s to 1,979 s here, with eight runs on eight cores, so
+the core-seconds of a run move by some 60% with the machine and its load. The
+bench order left about the last 20 minutes with six or fewer runs on the eight
+cores. The model bench also runs the 40 offset samples of `sense_offset`
+again at each corner, about 560 s of the 760 s of ngspice that it takes at
+tt. Taking its offset sigma from the `sense_offset` runs would save some
+2,800 core-seconds, but a bench cannot rely on another bench's folder, and the
+total would still be near 35,000. The run time stays open.
 
 
 
