@@ -121,15 +121,16 @@ instant where `sae` brings the tail to its level, with its input arriving as
 in the macro's read (`benches/sense_read.spice`). The macro's own clock
 generator, word-line and dummy word-line drivers, replica cell and `sae`
 driver time the read, within 2 ps of the whole macro from the word line to the
-tail's level (nominal runs of both). A real cell discharges `bl3` on a word-line pulse; the read
-before it, of the opposite data on column position 2, leaves its residue on
-the same sense amplifier, and the read mux then switches to position 3. Each
-sample has the kit's mismatch on every device of the deck: the cells, the
-mux, the sense amplifier, the output latch and the timing path. A step coupled through 2 fF onto `bl3` and `blb3` before the
-word line rises shifts the split; the search (described in the deck) finds
-the step at which the read flips, and the sample's offset is the latch split
-there, read off a straight line through every read of the sample. The sigma
-of 8.9 to 9.4 mV is over the plan's budget of 8 mV at every corner.
+tail's level (nominal runs of both). A real cell holding 1 discharges `blb3`
+on a word-line pulse; the read before it, of a 0 on column position 2, leaves
+its residue on the same sense amplifier, and the read mux then switches to
+position 3. Each sample has the kit's mismatch on every device of the deck:
+the cells, the mux, the sense amplifier, the output latch and the timing path.
+A step coupled through 2 fF onto `bl3` and `blb3` before the word line rises,
+in opposite directions, shifts the split; the search (described in the deck)
+finds the step at which the read flips, and the sample's offset is the latch
+split there, read off a straight line through every read of the sample. The
+sigma of 8.9 to 9.4 mV is over the plan's budget of 8 mV at every corner.
 
 `make margins_300` on the extracted cell (300 fixed-seed samples at 1.62 V,
 run at the commit "Merge the benches of the offset on the real column, the
@@ -561,26 +562,15 @@ column position is `addr[1:0]`.
 ## Run time
 
 Every whole-macro run simulates about 2,600 transistors, 1,728 of them in the
-extracted array, and a cycle takes about 250 to 300 time points and some
-1,400 Newton iterations with the tightened truncation test that the sense
-point needs. In the clean-clone CI run named under Results, `.ci/run` printed
-the core-seconds of every bench beside its table: 37,540 in all, of which
-`droop` and `readwrite` took 9,375 and 9,234 (about 1,850 s a run), `disturb_droop`
-and `disturb` 4,834 and 4,426, the `model` bench 3,718, `sense_offset` 2,233,
-`march_cosim` 2,030, the planted faults 1,010 (the sense enable fault 810 at
-five corners, since the model bench now stops at its first wrong word), and
-the short benches 681. `signoff run signoff/sram64x4.toml` took 5,451 s and
-the whole CI 5,526 s on 8 cores, past the 30 minutes that CI aims at, and two
-cores would need over five hours for the bench runs alone.
-
-The same decks took 1,128 s to 1,221 s of analysis a run in earlier runs
-with five to eight others beside them and 1,740 s to 1,979 s in this one, so
-the figure moves by about 60% with the machine and its load. `signoff` starts
-the benches in the order of the first row that uses each, the locked rows
-first, so `disturb` and `disturb_droop`, whose rows are the project's own,
-started last, and about the last 20 minutes ran six or fewer runs on the 8
-cores. A looser truncation test, device bypass, longer step caps, inputs
-without breakpoints, raised-cosine edges and other solver settings were tried;
-each saved a few percent or moved the latch split or the access past the
-stated tolerance (Design failures, "CI over its 30 minutes"), so the run time
-stays open in `signoff/pending`.
+extracted array. A write cycle takes about 240 time points and a read about
+295, some 1,400 Newton iterations a cycle, with the tightened truncation test
+that the sense point needs. In the clean-clone CI run named under Results,
+`.ci/run` printed the core-seconds of every bench beside its table, 37,540 in
+all, half of them in `droop` and `readwrite`. `signoff run
+signoff/sram64x4.toml` took 5,451 s and the whole CI 5,526 s on 8 cores, past
+the 30 minutes that CI aims at, and two cores would need over five hours for
+the bench runs alone. Design failures, "CI over its 30 minutes", gives the
+table of that run, the cost of a cycle, the order in which `signoff` starts
+the benches, and the attempts at a cheaper cycle. Each attempt saved a few
+percent or moved the latch split or the access past the stated tolerance,
+so the run time stays open in `signoff/pending`.

@@ -480,10 +480,12 @@ table above and 1,740 s to 1,979 s here, with eight runs on eight cores, so
 the core-seconds of a run move by some 60% with the machine and its load. The
 bench order left about the last 20 minutes with six or fewer runs on the eight
 cores. The model bench also runs the 40 offset samples of `sense_offset`
-again at each corner, about 560 s of the 760 s of ngspice that it takes at
-tt. Taking its offset sigma from the `sense_offset` runs would save some
-2,800 core-seconds, but a bench cannot rely on another bench's folder, and the
-total would still be near 35,000. The run time stays open.
+again at each corner: 366 s of the 761 s of ngspice that it takes at tt
+(198 s the four cycles, 191 s the standby deck, 6 s the sense block), and
+1,990 s over the five corners. Taking its offset sigma from the
+`sense_offset` runs would save about 2,000 core-seconds, but a bench cannot
+rely on another bench's folder, and the total would still be near 35,500.
+The run time stays open.
 
 
 
