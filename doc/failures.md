@@ -487,7 +487,66 @@ again at each corner: 366 s of the 761 s of ngspice that it takes at tt
 rely on another bench's folder, and the total would still be near 35,500.
 The run time stays open.
 
+### A bench time-out in CI, and the operating point
 
+`.ci/run` at the commit "Correct the review's record: the cell that
+discharges blb3 in the offset bench, the cost of the model bench's repeated
+offset samples, and the bench order that the configuration cannot set"
+failed on the machine where CI lands, after 6,471 s: one `droop` run printed
+no time, because `signoff` stopped it at its 40-minute time-out, and
+`bench_times.tcl` failed the table as it should. The other four `droop` runs
+took 8,901 s and the five `readwrite` runs 11,040 s there. A clean-clone run
+of the same commit on this machine, with eight runs on eight cores, took
+2,180 s to 2,380 s a `droop` run and 2,196 s to 2,336 s a `readwrite` run,
+against 1,700 s for a `readwrite` run alone. The 40 minutes left too little
+room for the load of a whole CI, so the four whole-macro benches of 31 and 64
+cycles (`readwrite`, `droop`, `disturb`, `disturb_droop`) now have 60 minutes.
+
+Fourth attempt at the cost: the operating point. Every whole-macro deck set
+both storage nodes of all 256 cells, and ngspice looks up every node of the
+circuit for each node with an `.ic` at every Newton iteration of the operating
+point, about 0.45 s an iteration with 632 such nodes. Two changes:
+
+- Only `q` of each cell is set (`scripts/sram_array.tcl` and the disturb
+  background of `scripts/stimulus.tcl`); the cell's inverter sets `qb`.
+- `option noopiter` in every whole-macro deck, so the operating point is found
+  by gmin stepping at once instead of after 100 failed plain Newton steps.
+
+Operating point alone (`tran 0.01n 0.02n`) of the run decks of the clean-clone
+run, before and after, run seven at a time on this machine:
+
+| Deck | Corner | Analysis before (s) | After (s) | Largest node difference |
+|---|---|---|---|---|
+| `readwrite` | ss_cold | 28.2 | 27.4 | 0.05 mV |
+| `readwrite` | ff_hot | 102.5 | 31.8 | under 1 nV |
+| `droop` | ss_cold | 107.5 | 39.7 | 0.05 mV |
+| `droop` | fs_cold | 111.9 | 33.5 | under 1 nV |
+| `disturb` | tt | 59.6 | 34.2 | 0.13 mV |
+| `disturb` | ss_cold | 24.6 | 29.0 | 0.05 mV |
+| `disturb_droop` | ss_cold | 43.5 | 40.9 | 0.05 mV |
+| `active` | tt | 108.6 | 31.9 | under 1 nV |
+| `standby` | ff_hot | 93.5 | 26.2 | under 1 nV |
+
+The largest differences are on the inner node of a stacked pair in the
+output latch and the clock generator. A whole `readwrite` run at tt
+(`signoff sim signoff/sram64x4.toml readwrite --corner tt`) printed every
+figure of the clean-clone run unchanged (16 words, split 317.0 mV, sense-input
+split 609.9 mV, access 1.903 ns, unselected word line 38.8 mV, precharge
+margin 0.275 ns, tail level 0.577 V), and each of its 32 reads put `sae` within
+0.8 ps and the latch split within 0.62 mV of the same read in that run.
+The same run at ss_cold printed 16 words, a split of 255.6 mV against
+252.8 mV, the access of 2.856 ns unchanged, the sense-input split of
+438.5 mV unchanged, the unselected word line at 23.4 mV against 23.6 mV, the
+precharge margin at 0.450 ns against 0.449 ns and the tail level at 0.676 V
+unchanged, all within the tolerance stated above. Its single reads moved by
+up to 8.4 ps of `sae` and 8.6 mV of latch split taken 20 ps before `sae`'s 50%
+point (1.6 ps and 1.7 mV on average, 0.2 mV signed), the scatter at ss_cold
+that any change of the operating point's path gives, as found above.
+
+This saves about 60 s of the operating point in most whole-macro runs, some
+2,000 core-seconds over a CI, and about half of each planted-fault run of the
+model bench (about 190 s of ngspice at each corner, two corners at a time at
+the end of CI). Taken. The total stays near 40,000 core-seconds.
 
 ## A reset dropped the tolerance of the per-block run
 
