@@ -543,10 +543,30 @@ up to 8.4 ps of `sae` and 8.6 mV of latch split taken 20 ps before `sae`'s 50%
 point (1.6 ps and 1.7 mV on average, 0.2 mV signed), the scatter at ss_cold
 that any change of the operating point's path gives, as found above.
 
-This saves about 60 s of the operating point in most whole-macro runs, some
-2,000 core-seconds over a CI, and about half of each planted-fault run of the
-model bench (about 190 s of ngspice at each corner, two corners at a time at
-the end of CI). Taken. The total stays near 40,000 core-seconds.
+Taken. `.ci/run` in a fresh clone of the commit "Give the whole-macro benches
+60 minutes after a droop run passed 40 in CI, and find their operating point
+from the storage nodes alone by gmin stepping" passed in 6,140 s on 8 cores,
+with SIGNOFF PASS on both configurations (spec 18 of 18, goals 3 of 3,
+faults 3 of 3) and `283 passed, 0 failed`. Against the clean-clone run of the
+commit "Report the clean-clone run on the shielded array with its later sense
+enable, and correct the bench order that signoff keeps", on the same design:
+
+- Of the 244 figures that the whole-macro benches and the model bench print
+  at their corners, 20 moved. Five are the model bench's own ngspice seconds.
+  The other 15 lie within the tolerance: `split_mv` of `readwrite` at
+  ss_cold by +2.8 mV (252.8 to 255.6 mV, so the sense margin goes from
+  192.7 to 195.5 mV), `droop` splits by 0.6 mV at most, sense-input splits by
+  0.1 mV, access and decision times by 2 ps at most, precharge margins by
+  1 ps, unselected word lines by 0.2 mV. No figure of the model bench but its
+  seconds moved, and the words read were the same.
+- The model bench took 659 s to 779 s of ngspice a corner, against 891 s to
+  1,043 s, and the planted faults 461 s of wall time, against 592 s.
+- The bench runs still used 41,897 core-seconds, against 43,206: a
+  `readwrite` run took 2,172 s to 2,418 s and a `droop` run up to 2,478 s,
+  past the earlier 40 minutes, with eight runs on eight cores. The load of the
+  machine moves a run's time by more than the operating point saves.
+
+The run time stays open.
 
 ## A reset dropped the tolerance of the per-block run
 
