@@ -31,12 +31,6 @@ Vinput_high input_high supply 0
 .control
 set num_threads=1
 option klu
-* Find the operating point by gmin stepping alone. With the cells' initial
-* conditions, plain Newton iteration gave up after its 100 steps in five of
-* nine whole-macro runs tried, and each step clears the matrix row of every
-* set node, so the operating point took 25 s to 112 s; this takes 26 s to
-* 41 s to the same node voltages within 0.13 mV.
-option noopiter
 * The polynomial input sources of this deck keep ngspice's steps short
 * enough at the default tolerances: the checkerboard driven by them put the
 * sense point within 10 ps of a run at reltol=1e-5 with a 50 ps step at

@@ -49,12 +49,6 @@ Astatus [d_bist_done d_bist_fail] [bist_done bist_fail] status_out
 .control
 set num_threads=1
 option klu
-* Find the operating point by gmin stepping alone. With the cells' initial
-* conditions, plain Newton iteration gave up after its 100 steps in five of
-* nine whole-macro runs tried, and each step clears the matrix row of every
-* set node, so the operating point took 25 s to 112 s; this takes 26 s to
-* 41 s to the same node voltages within 0.13 mV.
-option noopiter
 * Take the truncation test of the read benches, which places the sense
 * point within 10 ps of a fine-step run.
 option trtol=1

@@ -22,12 +22,6 @@ Vss vss 0 0
 .control
 set num_threads=1
 option klu
-* Find the operating point by gmin stepping alone. With the cells' initial
-* conditions, plain Newton iteration gave up after its 100 steps in five of
-* nine whole-macro runs tried, and each step clears the matrix row of every
-* set node, so the operating point took 25 s to 112 s; this takes 26 s to
-* 41 s to the same node voltages within 0.13 mV.
-option noopiter
 option trtol=1
 save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xsram.wle) v(xsram.sae) v(xsram.pch_b)
 + v(xsram.xcolumns.sbl0) v(xsram.xcolumns.sbl1) v(xsram.xcolumns.sbl2) v(xsram.xcolumns.sbl3)

@@ -22,12 +22,6 @@ Vss vss 0 0
 .control
 set num_threads=1
 option klu
-* Find the operating point by gmin stepping alone. With the cells' initial
-* conditions, plain Newton iteration gave up after its 100 steps in five of
-* nine whole-macro runs tried, and each step clears the matrix row of every
-* set node, so the operating point took 25 s to 112 s; this takes 26 s to
-* 41 s to the same node voltages within 0.13 mV.
-option noopiter
 * Tighten the truncation-error test. At the default the sense point came
 * 50 to 64 ps late at ss_cold, and two of the first six reads came out wrong.
 * With trtol=1 it lies within 10 ps of a run at reltol=1e-5 with a 50 ps step.

@@ -221,23 +221,24 @@ test disturb-window {the disturb stimulus holds every level inside its window} -
     set wrong
 } -result 0
 
-test background {the disturb background sets the storage node of every cell to the pattern, and no qb} -body {
+test background {the disturb background sets both nodes of every cell to the pattern} -body {
     set channel [open [file join [written] disturb_ic.spice] r]
     set text [read $channel]
     close $channel
     set cells 0
     set wrong 0
-    foreach {line row column q} [regexp -all -inline -line \
-        {^\.ic v\(xsram\.xarray\.q_(\d+)_(\d+)\)=(\S+)$} $text] {
+    foreach {line row column q row_b column_b qb} [regexp -all -inline -line \
+        {^\.ic v\(xsram\.xarray\.q_(\d+)_(\d+)\)=(\S+) v\(xsram\.xarray\.qb_(\d+)_(\d+)\)=(\S+)$} $text] {
         incr cells
         set bit [pattern::background_bit $row $column]
-        if {$q ne [expr {$bit ? "{vdd}" : "0"}]} {
+        set expected [expr {$bit ? [list "{vdd}" 0] : [list 0 "{vdd}"]}]
+        if {[list $q $qb] ne $expected || $row_b != $row || $column_b != $column} {
             incr wrong
         }
         set seen($row,$column) 1
     }
-    list $cells [array size seen] $wrong [regexp {qb_} $text]
-} -result {256 256 0 0}
+    list $cells [array size seen] $wrong
+} -result {256 256 0}
 
 test committed {the committed stimulus files are what the script writes} -body {
     set folder [written]
