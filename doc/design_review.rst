@@ -207,7 +207,7 @@ project at every corner.
    * - T10
      - serious
      - CI ran 4,416 s on 8 cores on about 24,300 CPU-s, so a 2-core machine would need over three hours against CI's 120 minutes.
-     - The model bench stops as soon as the transistors read a wrong word, so the planted sense enable fault no longer runs it whole at five corners. ``signoff`` starts the benches in the order of their first rows, the locked rows first, so the configuration cannot put the long runs first. Fewer time points a cycle were sought in the solver's settings and the stimulus' edges, but every setting that saved more than a few percent moved the latch split or the access past the stated tolerance (Design failures, "CI over its 30 minutes"), so the cost of a cycle stands. A CI run failed when a ``droop`` run passed its 40-minute time-out with every core busy, so the whole-macro benches have 60 minutes; their decks set only ``q`` of each cell and find the operating point by gmin stepping at once, about a third of its earlier time in most runs (Design failures, "A bench time-out in CI, and the operating point").
+     - The model bench stops as soon as the transistors read a wrong word, so the planted sense enable fault no longer runs it whole at five corners. ``signoff`` starts the benches in the order of their first rows, the locked rows first, so the configuration cannot put the long runs first. Fewer time points a cycle were sought in the solver's settings and the stimulus' edges, but every setting that saved more than a few percent moved the latch split or the access past the stated tolerance (Design failures, "CI over its 30 minutes"), so the cost of a cycle stands. A CI run failed when a ``droop`` run passed its 40-minute time-out with every core busy, so the whole-macro benches have 60 minutes. A cheaper operating point (only ``q`` of each cell set, gmin stepping at once) moved single reads past the stated tolerance and was not taken (Design failures, "A bench time-out in CI, and the operating point").
      - ``.ci/run`` prints each bench's CPU time and the total; ``ci_run_time`` stays in ``signoff/pending`` with the figures of the clean-clone run and the attempts, since the total is above 13,000 CPU-s.
    * - T11
      - serious

@@ -569,18 +569,11 @@ that the sense point needs. In the clean-clone CI run named under Results,
 all, half of them in `droop` and `readwrite`. `signoff run
 signoff/sram64x4.toml` took 5,451 s and the whole CI 5,526 s on 8 cores, past
 the 30 minutes that CI aims at, and two cores would need over five hours for
-the bench runs alone. With eight runs on eight cores a `droop` or `readwrite`
-run takes up to about 2,500 s, so those benches and the disturb benches have
-60 minutes each. The whole-macro decks set only the storage node `q` of each
-cell and find the operating point by gmin stepping at once, which cut it from
-up to 112 s to under 41 s. In a later clean-clone run, at the commit "Give the
-whole-macro benches 60 minutes after a droop run passed 40 in CI, and find
-their operating point from the storage nodes alone by gmin stepping", CI took
-6,140 s on 41,897 core-seconds and ended SIGNOFF PASS on both configurations;
-15 figures of the benches moved, splits by 2.8 mV at most (the `readwrite`
-split at ss_cold, now 255.6 mV, for a sense margin of 195.5 mV) and times by
-2 ps at most, and the same words were read. Design failures, "CI over its
-30 minutes", gives the tables of those runs, the cost of a cycle, the order in
-which `signoff` starts the benches, and the attempts at a cheaper cycle. Each
-attempt saved a few percent or moved the latch split or the access past the
-stated tolerance, so the run time stays open in `signoff/pending`.
+the bench runs alone. With every core busy a `readwrite` or `droop` run
+took up to 2,384 s here, and a `droop` run passed its 40 minutes on the
+machine where CI lands, so those benches and the two disturb benches have 60
+minutes each. Design failures, "CI over its 30 minutes", gives the table of
+that run, the cost of a cycle, the order in which `signoff` starts the
+benches, and the attempts at a cheaper cycle. Each attempt saved a few percent
+or moved the latch split, the access or single reads past the stated
+tolerance, so the run time stays open in `signoff/pending`.

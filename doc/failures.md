@@ -496,24 +496,26 @@ failed on the machine where CI lands, after 6,471 s: one `droop` run printed
 no time, because `signoff` stopped it at its 40-minute time-out, and
 `bench_times.tcl` failed the table as it should. The other four `droop` runs
 took 8,901 s and the five `readwrite` runs 11,040 s there. A clean-clone run
-of the same commit on this machine, with eight runs on eight cores, took
-2,180 s to 2,380 s a `droop` run and 2,196 s to 2,336 s a `readwrite` run,
-against 1,700 s for a `readwrite` run alone. The 40 minutes left too little
-room for the load of a whole CI, so the four whole-macro benches of 31 and 64
-cycles (`readwrite`, `droop`, `disturb`, `disturb_droop`) now have 60 minutes.
+of the same commit on this machine, with eight runs on eight cores and
+stopped before its end, took 2,196 s to 2,336 s in each of the five
+`readwrite` runs and 2,180 s to 2,384 s in the three `droop` runs that
+finished. The 40 minutes left too little room for the load of a whole CI, so
+`readwrite`, `droop`, `disturb` and `disturb_droop` now have 60 minutes.
 
-Fourth attempt at the cost: the operating point. Every whole-macro deck set
+Fourth attempt at the cost: the operating point. Every whole-macro deck sets
 both storage nodes of all 256 cells, and ngspice looks up every node of the
 circuit for each node with an `.ic` at every Newton iteration of the operating
-point, about 0.45 s an iteration with 632 such nodes. Two changes:
+point, about 0.45 s an iteration with 632 such nodes. Two changes were tried
+together:
 
-- Only `q` of each cell is set (`scripts/sram_array.tcl` and the disturb
-  background of `scripts/stimulus.tcl`); the cell's inverter sets `qb`.
+- only `q` of each cell set (in `scripts/sram_array.tcl` and the disturb
+  background of `scripts/stimulus.tcl`), leaving `qb` to the cell's inverter;
 - `option noopiter` in every whole-macro deck, so the operating point is found
   by gmin stepping at once instead of after 100 failed plain Newton steps.
 
 Operating point alone (`tran 0.01n 0.02n`) of the run decks of the clean-clone
-run, before and after, run seven at a time on this machine:
+run, before and after, run seven at a time on this machine (analysis time,
+with the short transient):
 
 | Deck | Corner | Analysis before (s) | After (s) | Largest node difference |
 |---|---|---|---|---|
@@ -527,44 +529,44 @@ run, before and after, run seven at a time on this machine:
 | `active` | tt | 108.6 | 31.9 | under 1 nV |
 | `standby` | ff_hot | 93.5 | 26.2 | under 1 nV |
 
-The largest differences are on the inner node of a stacked pair in the
-output latch and the clock generator. A whole `readwrite` run at tt
-(`signoff sim signoff/sram64x4.toml readwrite --corner tt`) printed every
-figure of the clean-clone run unchanged (16 words, split 317.0 mV, sense-input
-split 609.9 mV, access 1.903 ns, unselected word line 38.8 mV, precharge
-margin 0.275 ns, tail level 0.577 V), and each of its 32 reads put `sae` within
-0.8 ps and the latch split within 0.62 mV of the same read in that run.
-The same run at ss_cold printed 16 words, a split of 255.6 mV against
-252.8 mV, the access of 2.856 ns unchanged, the sense-input split of
-438.5 mV unchanged, the unselected word line at 23.4 mV against 23.6 mV, the
-precharge margin at 0.450 ns against 0.449 ns and the tail level at 0.676 V
-unchanged, all within the tolerance stated above. Its single reads moved by
-up to 8.4 ps of `sae` and 8.6 mV of latch split taken 20 ps before `sae`'s 50%
-point (1.6 ps and 1.7 mV on average, 0.2 mV signed), the scatter at ss_cold
-that any change of the operating point's path gives, as found above.
+`.ci/run` in a fresh clone of the commit "Give the whole-macro benches 60
+minutes after a droop run passed 40 in CI, and find their operating point from
+the storage nodes alone by gmin stepping" passed in 6,140 s on 8 cores, with
+SIGNOFF PASS on both configurations, on 41,897 core-seconds of bench runs
+(43,206 and 37,540 in the two clean-clone runs of the earlier decks), and the
+planted faults took 461 s (596 s and 450 s). A `readwrite` run took 2,172 s to
+2,418 s and a `droop` run up to 2,478 s. The model bench took 659 s to 779 s
+of ngspice a corner against 891 s to 1,043 s. Of the 244 figures that the
+whole-macro benches and the model bench print at their corners, 15 moved
+beside the model bench's own seconds, all within the bench tolerance: the
+`readwrite` split at ss_cold by +2.8 mV (252.8 to 255.6 mV), others by 0.6 mV
+and 2 ps at most, with the same words.
 
-Taken. `.ci/run` in a fresh clone of the commit "Give the whole-macro benches
-60 minutes after a droop run passed 40 in CI, and find their operating point
-from the storage nodes alone by gmin stepping" passed in 6,140 s on 8 cores,
-with SIGNOFF PASS on both configurations (spec 18 of 18, goals 3 of 3,
-faults 3 of 3) and `283 passed, 0 failed`. Against the clean-clone run of the
-commit "Report the clean-clone run on the shielded array with its later sense
-enable, and correct the bench order that signoff keeps", on the same design:
+Read by read, with the post script's own measure (the latch split at the
+tail's level, and that instant), against the clean-clone run at the commit
+"Report the clean-clone run on the shielded array with its later sense
+enable, and correct the bench order that signoff keeps":
 
-- Of the 244 figures that the whole-macro benches and the model bench print
-  at their corners, 20 moved. Five are the model bench's own ngspice seconds.
-  The other 15 lie within the tolerance: `split_mv` of `readwrite` at
-  ss_cold by +2.8 mV (252.8 to 255.6 mV, so the sense margin goes from
-  192.7 to 195.5 mV), `droop` splits by 0.6 mV at most, sense-input splits by
-  0.1 mV, access and decision times by 2 ps at most, precharge margins by
-  1 ps, unselected word lines by 0.2 mV. No figure of the model bench but its
-  seconds moved, and the words read were the same.
-- The model bench took 659 s to 779 s of ngspice a corner, against 891 s to
-  1,043 s, and the planted faults 461 s of wall time, against 592 s.
-- The bench runs still used 41,897 core-seconds, against 43,206: a
-  `readwrite` run took 2,172 s to 2,418 s and a `droop` run up to 2,478 s,
-  past the earlier 40 minutes, with eight runs on eight cores. The load of the
-  machine moves a run's time by more than the operating point saves.
+| Bench | Corner | Largest change of a read's split (mV) | Mean (mV) | Largest change of its instant (ps) | Mean (ps) |
+|---|---|---|---|---|---|
+| `readwrite` | ss_cold | 7.47 | 1.68 | 9.23 | 1.57 |
+| `readwrite` | tt | 0.73 | 0.08 | 0.82 | 0.08 |
+| `droop` | ss_cold | 2.17 | 0.28 | 4.26 | 0.78 |
+| `droop` | fs_cold | 3.78 | 0.40 | 1.66 | 0.23 |
+| `disturb` | ss_cold | 5.56 | 1.03 | 6.35 | 1.07 |
+| `disturb` | tt | 6.68 | 1.28 | 1.75 | 0.43 |
+| `disturb_droop` | fs_cold | 3.73 | 0.28 | 5.49 | 0.45 |
+
+The other corners moved no read by more than 3.94 mV and 3.95 ps, and
+`readwrite` at ff_hot and sf_hot, `disturb` at ff_hot and sf_hot and
+`disturb_droop` at sf_hot did not move at all. The tolerance stated above
+allows at ss_cold only a scatter of 1 mV and 2 ps on average, and elsewhere
+5 mV and 5 ps on each read. `readwrite` at ss_cold (1.68 mV on average),
+`disturb` at ss_cold (1.03 mV) and at tt (one read 6.68 mV) and
+`disturb_droop` at fs_cold (one read 5.49 ps) are past it, and the
+core-seconds of the whole CI moved less than they move from run to run. Not
+taken: the decks and the initial conditions are back as they were, and only
+the 60-minute time-outs stay.
 
 The run time stays open.
 
