@@ -30,7 +30,7 @@ let idd_ua = -current * 1e6
 print idd_ua
 
 * report the CPU time for CI
-rusage time totalcputime
+rusage time totalcputime totiter traniter accept rejected
 .endc
 
 .end

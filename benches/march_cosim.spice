@@ -66,5 +66,5 @@ meas tran done_end FIND v(bist_done) AT=1668n
 meas tran fail_max MAX v(bist_fail) FROM=12n TO=1670n
 let passed = (done_end gt supply / 2) * (fail_max lt supply / 2)
 print passed
-rusage time totalcputime
+rusage time totalcputime totiter traniter accept rejected
 .endc

@@ -46,7 +46,7 @@ wrdata model_macro.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xsram.wle) v
 + v(xsram.xcolumns.xsense0.latchb) v(xsram.xcolumns.xsense1.latchb) v(xsram.xcolumns.xsense2.latchb) v(xsram.xcolumns.xsense3.latchb)
 + v(tail_gate) tail_current
 
-rusage time totalcputime
+rusage time totalcputime totiter traniter accept rejected
 .endc
 
 .end

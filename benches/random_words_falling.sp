@@ -55,7 +55,7 @@ wrdata random_words.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xsram.sae) 
 + v(tail_gate) tail_current
 
 * report the CPU time for CI
-rusage time totalcputime
+rusage time totalcputime totiter traniter accept rejected
 .endc
 
 .end

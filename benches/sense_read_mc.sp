@@ -51,7 +51,7 @@ wrdata sense_read_mc.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xsram.sae)
 + v(tail_gate) tail_current
 
 * report the CPU time
-rusage time totalcputime
+rusage time totalcputime totiter traniter accept rejected
 .endc
 
 .end

@@ -70,7 +70,7 @@ let dout_drift_mv = max(drift01, drift23) * 1000
 print dout_drift_mv
 
 * report the CPU time for CI
-rusage time totalcputime
+rusage time totalcputime totiter traniter accept rejected
 .endc
 
 .end

@@ -65,6 +65,39 @@ test untimed-fails {a run that printed no time fails the table} -body {
     list $status [regexp {active +1 .*1 runs printed no time} $output]
 } -result {1 1}
 
+test iterations-sum {the solver counts of two runs of one bench add up, operating point included} -body {
+    lassign [bench_times [case_folder timed]] status output
+    list $status [regexp {sram64x4 +readwrite +2 +30\.8 +34\.0 +3280 +3000 +1100 +50 } $output]
+} -result {0 1}
+
+test iterations-per-run {each run that printed counts gets its own line, in both orders of size} -body {
+    lassign [bench_times [case_folder timed]] status output
+    list [regexp {\nsram64x4 +readwrite +ss_cold +2100 +2000 +700 +30\n} $output] \
+        [regexp {\nsram64x4 +readwrite +tt +1180 +1000 +400 +20(\n|$)} $output] \
+        [regexp {\nsram64x4 +model +tt +600 +550 +250 +5\n} $output]
+} -result {1 1 1}
+
+test iterations-command {a command bench counts only the logs that print iterations} -body {
+    lassign [bench_times [case_folder timed]] status output
+    regexp {sram64x4 +model +1 +6\.0 +8\.0 +600 +550 +250 +5 } $output
+} -result 1
+
+test iterations-fault {a planted fault's run keeps its counts apart} -body {
+    lassign [bench_times [case_folder timed]] status output
+    regexp {sram64x4 +fault short_pullup: standby +1 +3\.0 +4\.0 +90 +80 +40 +1 } $output
+} -result 1
+
+test uncounted-fails {a whole-macro run with no iterations fails, a cell deck without them does not} -body {
+    lassign [bench_times [case_folder uncounted]] status output
+    list $status [regexp {droop +1 .*1 runs printed no iterations} $output] \
+        [regexp {butterfly +1 +1\.0 +1\.5 +- +- +- +- *\n} $output]
+} -result {1 1 1}
+
+test garbled-counts-fail {a count line without its number is no count} -body {
+    lassign [bench_times [case_folder garbled]] status output
+    list $status [regexp {disturb +1 .*1 runs printed no iterations} $output]
+} -result {1 1}
+
 test no-folder {a missing folder fails with its name} -body {
     lassign [bench_times [file join $cases nothing_here]] status output
     list $status [string match "*no folder*nothing_here*" $output]
