@@ -241,8 +241,9 @@ random_words_summary:
 
 # the worst read of the model bench with mismatch on every device
 # Each sample is the whole macro, extracted array and schematic periphery,
-# through the model bench's four cycles. CI does not run this; the README
-# records a run. SENSE_READ_MC_CORNER picks another corner.
+# through the model bench's four cycles. CI does not run this. Monte Carlo
+# runs, "Worst read under mismatch", records a run. SENSE_READ_MC_CORNER picks
+# another corner.
 SENSE_READ_MC_CORNER := ss_cold
 SENSE_READ_MC_SAMPLES := 40
 

@@ -83,6 +83,10 @@ inputs' split at `sae`'s 50% point is printed beside it as `sae_split_mv`.
 | `standby_dout_hold` (mV) | standby | at most 50 | | | 0.0000025 | | | met, over all four outputs |
 | `active_current` (uA) | active | at most 150 | 117.61 | | | | | met, with every address and data pin moving each cycle |
 
+The precharge margin takes `pch_b` as falling at 80% of the supply. At 90%
+the drooping rail of the droop benches crossed that level by itself, and
+their ff_hot runs printed -9.6 ns.
+
 The goals, mean minus 6.4 sigma at the worst corner, from the same run: read
 SNM 281.5 mV (at least 90), write margin 648.6 mV (at least 150), and sense
 margin 192.7 mV (at least 30, the split at ss_cold less 6.4 times its
@@ -95,168 +99,14 @@ rows (12 locked, 6 from the design review) met at every corner they name,
 the three goals met, and its three planted faults caught. `signoff/sram_array.toml` ended
 SIGNOFF PASS as well, with its layout fault caught.
 
-The active current by block, from one run of `make active_blocks` at tt (the
-same stimulus on a copy of the top netlist with a supply for each block,
-extracted array, schematic periphery, run at the commit "Record make
-crossings on the shielded array with its later sense enable"):
+The active current of each block is recorded in
+[Active current by block](doc/active_current.md). How `sense_offset` refers
+the offset to the latch nodes, its sigma against the budget, the margins over
+300 samples and the worst read with mismatch on every device are recorded in
+[Monte Carlo runs](doc/monte_carlo.md). The random-data runs are recorded in
+[Random words](doc/random_words.md).
 
-| Block | Current (uA) |
-|---|---|
-| control (registers, clock phases, replica detector, `sae` driver) | 55.76 |
-| precharge | 27.30 |
-| decoder (predecoders, word-line and dummy word-line drivers) | 20.56 |
-| sense amplifiers and output latches | 9.36 |
-| column mux and write drivers | 4.63 |
-| array with replica column and dummy row | 0.01 |
-| total | 117.62 |
-
-The same run repeated at `reltol=1e-4` gave a total of 117.00 uA, 0.53% less.
-
-The precharge margin takes `pch_b` as falling at 80% of the supply. At 90%
-the drooping rail of the droop benches crossed that level by itself, and
-their ff_hot runs printed -9.6 ns.
-
-`sense_offset` refers the sense amplifier's offset to the latch nodes at the
-instant where `sae` brings the tail to its level, with its input arriving as
-in the macro's read (`benches/sense_read.spice`). The macro's own clock
-generator, word-line and dummy word-line drivers, replica cell and `sae`
-driver time the read, within 2 ps of the whole macro from the word line to the
-tail's level (nominal runs of both). A real cell holding 1 discharges `blb3`
-on a word-line pulse; the read before it, of a 0 on column position 2, leaves
-its residue on the same sense amplifier, and the read mux then switches to
-position 3. Each sample has the kit's mismatch on every device of the deck:
-the cells, the mux, the sense amplifier, the output latch and the timing path.
-A step coupled through 2 fF onto `bl3` and `blb3` before the word line rises,
-in opposite directions, shifts the split; the search (described in the deck)
-finds the step at which the read flips, and the sample's offset is the latch
-split there, read off a straight line through every read of the sample. The
-sigma of 8.9 to 9.4 mV is over the plan's budget of 8 mV at every corner.
-
-`make margins_300` on the extracted cell (300 fixed-seed samples at 1.62 V,
-run at the commit "Merge the benches of the offset on the real column, the
-disturb runs, the drooping inputs and the fair active stimulus") gives every
-lower bound above its goal:
-
-| Corner | Margin | Mean (mV) | Sigma (mV) | Mean - 6.4 sigma (mV) | Lower 95% bound (mV) |
-|---|---|---|---|---|---|
-| sf_hot | read SNM | 317.51 | 5.38 | 283.11 | 279.49 |
-| sf_hot | write margin | 697.57 | 7.30 | 650.86 | 645.46 |
-| ff_hot | read SNM | 347.66 | 5.35 | 313.42 | 309.79 |
-| ff_hot | write margin | 695.79 | 7.26 | 649.36 | 643.97 |
-
-### Random words
-
-`make random_words` writes random data into all 64 words and reads every
-word back once, on the whole macro with the drawn array extracted
-(capacitance only) and the periphery on its schematics. `scripts/random_words.tcl`
-draws the data and two shuffled orders of the addresses from seed 1 with
-Tcl's `srand` and `rand()`, and types out the stimulus and the operation list
-`benches/random_words.txt`. The 64 writes come first, in one order, and the
-64 reads follow in the other. The array starts at 0 from
-`spice/sram_array_ic.spice`, so every read returns data written in the same
-run, after reads of every column position. The inputs hold each level only
-inside the window of 0.5 ns around each rising edge, as in the checkerboard.
-The post script first checks that the run's deck drives the operation list.
-It then prints the figures of `readwrite`, every failing word (address,
-expected and read data), the five reads and bits of least latch-node split,
-and the read of least split on column 15, each with its history.
-
-The history of a read and bit gives the read before it (address, column
-position, data, and the same bit's value there) and whether that bit held the
-opposite value. Every read fires all four sense amplifiers, so the read before
-is the last one on the bit's sense amplifier. The history also gives the last
-earlier read of the same column and the bit that it returned.
-
-The figures below come from `make random_words RANDOM_CORNERS="tt ss_cold"`
-at the commit "Add make random_words, which runs the random words bench at the
-corners of RANDOM_CORNERS side by side and prints one table over every corner
-run" (seed 1). The read of least split on column 15 was printed by the post
-script of the commit "Print the random words read of least split on column 15,
-beside the replica column, and show it in the summary", run again over the
-same data files. ff_hot, sf_hot and fs_cold come from `make random_words
-RANDOM_CORNERS="ff_hot sf_hot fs_cold"` at the commit "Make the random words
-stimulus part of the generated files that CI checks against their generator"
-(seed 1). `make
-random_words_summary` prints every corner in one table.
-
-| Corner | Words right | Reads right | Failing words | `split_mv` | `sae_split_mv` | `access_ns` |
-|---|---|---|---|---|---|---|
-| tt | 64 of 64 | 64 of 64 | none | 317.3 | 610.4 | 1.901 |
-| ss_cold | 64 of 64 | 64 of 64 | none | 252.9 | 438.6 | 2.858 |
-| ff_hot | 64 of 64 | 64 of 64 | none | 330.7 | 653.6 | 1.439 |
-| sf_hot | 64 of 64 | 64 of 64 | none | 266.3 | 522.1 | 2.424 |
-| fs_cold | 64 of 64 | 64 of 64 | none | 304.6 | 523.6 | 2.318 |
-
-Data are in hexadecimal. Cycles count from 0, and the reads are cycles 64 to
-127.
-
-| Corner | Read | Cycle | Word | Data | Bit (column) | Value | Split (mV) | Read before (word, position, data) | Its bit | Opposite | Last read of the column (word, bit) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | least split | 85 | 2 | 7 | 1 (6) | 1 | 317.3 | 18, 2, 1 | 0 | yes | 18, 0 |
-| tt | least on column 15 | 100 | 23 | d | 3 (15) | 1 | 349.2 | 4, 0, 3 | 0 | yes | 43, 1 |
-| ss_cold | least split | 79 | 35 | a | 1 (7) | 1 | 252.9 | 33, 1, b | 1 | no | 15, 1 |
-| ss_cold | least on column 15 | 119 | 27 | 6 | 3 (15) | 0 | 285.7 | 8, 0, e | 1 | yes | 31, 0 |
-| ff_hot | least split | 75 | 15 | a | 1 (7) | 1 | 330.7 | 52, 0, 4 | 0 | yes | 51, 1 |
-| ff_hot | least on column 15 | 119 | 27 | 6 | 3 (15) | 0 | 364.1 | 8, 0, e | 1 | yes | 31, 0 |
-| sf_hot | least split | 113 | 55 | 7 | 0 (3) | 1 | 266.3 | 7, 3, a | 0 | yes | 7, 0 |
-| sf_hot | least on column 15 | 119 | 27 | 6 | 3 (15) | 0 | 296.9 | 8, 0, e | 1 | yes | 31, 0 |
-| fs_cold | least split | 84 | 18 | 1 | 0 (2) | 1 | 304.6 | 1, 1, c | 0 | yes | 10, 0 |
-| fs_cold | least on column 15 | 117 | 31 | 4 | 3 (15) | 0 | 339.1 | 44, 0, 1 | 0 | no | 55, 0 |
-
-The least split hardly depends on the history. The five least at tt
-(317.3 to 317.5 mV) and at ss_cold (252.9 to 254.8 mV) are all reads of 1,
-with and without an opposite value before them, on columns 2 to 13. Column 15,
-beside the replica column, keeps 32 to 35 mV more than the least at every
-corner. The checkerboard of `readwrite`, run with `signoff sim` on the same
-circuit, finds the same least split within
-0.7 mV at tt, ss_cold, ff_hot and sf_hot (317.0, 252.8, 330.7 and 267.0 mV)
-and 5.8 mV lower at fs_cold (298.8 mV), so the history that CI runs is as
-hard as any of the 64 random reads.
-
-The reads of column 15 that went wrong before the replica bitline was
-shielded (Design review, Fourth review, T9) were found with inputs that change
-at the falling edge, which leaves them quiet through the access. To rule out
-the input timing as the reason that every word is now right, `make
-random_words RANDOM_BENCH=random_words_falling` runs the same operations with
-that timing (`benches/random_words_falling.sp`, into
-`build/random_words_falling/`). It was run at tt and ss_cold at the commit "Add
-a variant of the random words bench whose inputs change at the falling edge,
-run by make random_words RANDOM_BENCH=random_words_falling", with the same
-array and periphery:
-
-| Corner | Words right | Failing words | `split_mv` | `sae_split_mv` | `access_ns` | Least split on column 15 (mV) |
-|---|---|---|---|---|---|---|
-| tt | 64 of 64 | none | 314.2 | 607.5 | 1.902 | 348.1 |
-| ss_cold | 64 of 64 | none | 253.4 | 438.6 | 2.865 | 287.6 |
-
-The least split moves by 3.1 mV at tt and 0.5 mV at ss_cold between the two
-timings, and lands on another read (word 55, bit 0, at tt and word 41, bit 0,
-at ss_cold, each a read of 1 after a read of 0 on the same bit).
-
-To check a change of the deck in a few minutes, `tclsh scripts/random_words.tcl
-FOLDER 8` types out the first 8 writes and the reads of their words (16
-cycles). Run it in a copy of the project, with the copy's `tran` cut to the
-stop time in the stimulus' third line.
-
-### Worst read under mismatch
-
-`make sense_read_mc` runs the model bench's four cycles (write 63 as `0101`
-and 59 as `1010` over a background of 0, then read both) on the whole macro
-with the kit's mismatch on every device: cells, bitlines, column mux, sense
-amplifiers and output latches, replica column and the timing chain. The
-array is the extracted layout and the periphery its schematic. Its run at
-ss_cold, the corner of the smallest split, with 40 fixed seeds at the commit
-"Add make sense_read_mc, the model bench's worst read on the whole macro with
-mismatch on every device, with its own rowless bench, stimulus generator and
-summary" read all 80 words right. The least latch split where `sae` reaches
-the tail's level, over both reads and all four bits, was 210.2 mV (seed 6),
-and the samples' least splits ranged up to 282.6 mV with a sigma of 17 mV,
-against 254.7 mV from the same deck without mismatch (`signoff sim
-signoff/sram64x4.toml sense_read_mc --corner ss_cold --samples 0`). Their
-read access lay between 2.828 and 2.906 ns. The run is a check of the design
-and gates nothing.
-
-## Model and self-test
+### Model and self-test
 
 The rows of the model and the self-test logic come from the same CI run. The
 last column names an earlier run that gave the same figure.
@@ -272,174 +122,10 @@ last column names an earlier run that gave the same figure.
 | `bist_route_violations` | bist_flow | at most 0 | 0 | routed block | the same run |
 | `bist_area` (um2) | bist_flow | reported | 2,074 | placed cells | the same run |
 
-### Timed model
-
-`model/sram64x4.sv` is a timed model of the macro for logic simulation in
-Icarus (`iverilog -g2012`). It has the macro's pins and one more output,
-`standby_ua`, the standby current of its corner as a real number. Give it one
-corner's parameter file with `+sram64x4_params=model/params/CORNER.txt`. These
-files are written by the `model` bench and copied into `model/params/` by
-`make model_params`. A missing file, a missing, repeated or unknown key, or a
-line that cannot be parsed stops the simulation with `$fatal`. The memory
-starts unknown.
-
-A read drives `dout` after the sum of three segments: `clk` to `wle`, `wle`
-to `sae` through the dummy word line and the replica column, and `sae` to
-`dout` into 10 fF. A write or a disabled cycle leaves `dout` as it was. If the
-corner's split, taken on the latch nodes where `sae` brings the tail to its
-level, is below 6.4 times the sense offset sigma plus 30 mV, every read
-returns an unknown word. An input that changes inside the
-window of 0.5 ns on either side of the rising edge, or an unknown `cen`,
-`wen` or `addr` at the edge, spoils that cycle: a read returns an unknown word
-and a write leaves the addressed word unknown (every word, if the address is
-unknown).
-
-| Corner | `clk` to `wle` (ns) | `wle` to `sae` (ns) | `sae` to `dout` (ns) | Model access (ns) | Transistor access (ns) | Error (%) | Latch split (mV) | Split needed (mV) | Offset sigma (mV) | Standby (uA) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.9422 | 0.5606 | 0.3792 | 1.882 | 1.901 | 0.98 | 317.00 | 89.43 | 9.286 | 0.00477 |
-| ss_cold | 1.3861 | 0.8423 | 0.6078 | 2.836 | 2.854 | 0.64 | 254.67 | 90.05 | 9.383 | 0.00394 |
-| ff_hot | 0.7234 | 0.4257 | 0.2756 | 1.425 | 1.438 | 0.93 | 329.40 | 86.89 | 8.890 | 0.08961 |
-| sf_hot | 1.1882 | 0.7158 | 0.4965 | 2.401 | 2.426 | 1.02 | 268.54 | 89.61 | 9.315 | 0.01307 |
-| fs_cold | 1.1173 | 0.6948 | 0.4855 | 2.298 | 2.308 | 0.45 | 306.70 | 90.23 | 9.411 | 0.00393 |
-
-The table comes from the model bench at the five corners (`signoff sim
-signoff/sram64x4.toml model`, which `make model_params` runs) at the commit
-"Regenerate the model parameters with the latch-node split and the offset of
-the read path", and the clean-clone CI run named above gave the same figures.
-The model access is the model's, in Icarus. Every other column comes from the
-transistors, with the drawn array extracted and the periphery on its
-schematics. The model reads 0.5% to 1.0% fast. The standby figure is that of
-the `standby` bench's own deck at the corner (the higher of the two parked
-clock levels after 10 us each).
-
-The `model` bench runs four cycles on the whole macro at its corner (write
-word 63 as `0101`, write word 59 as `1010`, read 63, read 59, over a
-background of 0, with the inputs switching as in the checkerboard benches).
-Every bit of the read of 59 is the opposite of the read before it on its sense
-amplifier, and bit 3 lies in column 15, beside the replica bitline. `clk` to
-`wle`, `wle` to `sae` and the split come from the read and bit with the least
-latch split (the read of 59, bit 1, at four corners and the read of 63, bit 2,
-at fs_cold). `wle` to `sae` runs to `sae`'s 50% point. `sae` to `dout` comes
-from a run of the sense amplifier and output latch alone, with the sense
-inputs' split at `sae`'s 50% point of the same read, the offset sigma from
-the 40 fixed-seed samples of `sense_offset`, and the standby current from the
-`standby` deck. The bench writes the parameter file, runs the same four
-cycles on the model in Icarus, and prints the error of the model's slower
-read against the slower read on the transistors (clock to the last bit of
-`dout`). It stops and prints an error of 1000 % as soon as the transistors
-read a wrong word, or when the latch split is below 30 mV, since the model
-then gives x at any offset sigma.
-
-The benches' 16-word checkerboard was run on the model with each single
-address bit tied to 0 and to 1 (`make model_aliases`). It catches only
-`addr[2]`, at either level:
-
-| Alias | Why the checkerboard misses it |
-|---|---|
-| `addr[0]` or `addr[1]`, tied to 0 or 1 | The pattern has one word a row, so no two of its words land on one cell. Each word is written and read through the same wrong cell. |
-| `addr[3]` or `addr[4]`, tied to 0 or 1 | Rows that differ in this bit use different column positions, so no two words share a cell. |
-| `addr[5]`, tied to 0 or 1 | Words that then share a cell (0 and 32, 4 and 36, and so on) sit in rows of the same parity, so they hold the same data in both passes. |
-
-The March C- of `march_cosim` and `bist_bench` writes and reads every word of
-its range, so it covers these aliases.
-
-### Self-test
-
-`rtl/sram64x4_bist.sv` places the March C- controller of `rtl/march_c.sv` in
-front of the macro. With `test_mode` low the functional pins pass straight to
-the macro. With `test_mode` high and `bist_start` raised, the controller runs
-{up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)} over the 64
-words with data 0000 and 1111, one operation a cycle. Its outputs to the
-macro are launched on the falling edge of `clk`, and it compares `dout` at
-the rising edge after the macro registered the read. `bist_done` rises 641
-cycles after the start, and `bist_fail` is high if any read was wrong.
-
-| Pin | Direction | Function |
-|---|---|---|
-| `test_mode` | in | Selects the controller. Low holds it idle and clears `bist_done` and `bist_fail`. |
-| `bist_start` | in | Starts a test at the next rising edge while the controller is idle. It must fall after `bist_done` before another test can start. |
-| `bist_done` | out | High once the last read has been compared, until the next start. |
-| `bist_fail` | out | High once any read has differed from the expected word, until the next start. |
-| `rst_n` | in | Asynchronous reset, active low. |
-
-`bist_bench` runs the wrapper at 50 MHz around the model with the ss_cold
-parameters. The clean run must end with `bist_done` high and `bist_fail`
-low, and every operation that the macro registers must equal a reference list
-that the bench builds from the March C- definition. The bench's own memory
-(bench code, not the model) then injects the 31 faults of
-`tests/cases/bist_faults.txt` one at a time: stuck-at 0 and 1, rising and
-falling transition faults, address-decoder faults, and inversion, idempotent
-and state coupling faults with the victim above and below the aggressor, for
-both directions of the aggressor's transition. 30 of the 31 raise `bist_fail`.
-The miss is listed in the case file and printed by the bench:
-
-| Case | Why March C- misses it |
-|---|---|
-| `no_cell_reads_last` (word 33 reaches no cell, and its read leaves `dout` unchanged) | Every read of a March C- element after its first expects the value that the read before it returned, so an address inside the range whose read holds the last output passes. |
-
-`bist_reset` runs the controller and the muxes alone in Icarus and counts
-every unknown or floating output after reset, in test mode and in functional
-mode. `march_cosim` runs the same wrapper, compiled by Icarus with eight
-words, inside ngspice through d_cosim (`simulation="ivlng"`), driving the
-macro on transistors through the benches' 1 kOhm pins with 200 ps edges.
-Eight words cover rows 0 and 1 at all four column positions. The run and a
-second one with one cell shorted to the supply, which fails as it must, are
-recorded in `doc/march_cosim.md`.
-
-`make bist_flow` takes the wrapper alone through the kit's stock OpenROAD
-flow on sky130_fd_sc_hd at 50 MHz, with CORNERS = slow fast (ss at 1.60 V and
-100 C, ff at 1.95 V and -40 C) and a 5% derate on every delay. The macro's
-pins are ports: the outputs to the macro must hold from 0.5 ns before to
-0.5 ns after the rising edge, and `dout` arrives after the slowest corner's
-model access time for setup and the fastest corner's for hold. The worst
-setup and hold paths are the recovery and removal of `rst_n`. The paths from
-`dout` keep 16.00 ns of setup slack and 1.55 ns of hold slack.
-
-### Planted faults
-
-Each is a patch that `signoff run` applies to a copy of the project. The
-first lines of each patch say that it is a deliberate test bug.
-
-| Patch | Slip | Caught by |
-|---|---|---|
-| `tests/faults/row_driver_short_pullup.patch` | every word-line driver given a pull-up of minimum length, which leaks in standby | `standby_leakage` |
-| `tests/faults/sense_enable_from_dummy_wordline.patch` | the `sae` gates fed from the dummy word line instead of the replica detector, so `sae` fires before the split is valid | `model_access_agreement`: the model bench stops at the first wrong word on the transistors, or at a latch split below 30 mV, and prints an error of 1000 % |
-| `tests/faults/array_shifted_contact.patch` | a shifted contact in the array's layout script | DRC in `signoff/sram_array.toml` |
-| `tests/faults/march_element_order.patch` | down(r0,w1) run in ascending order | `bist_bench`, through the operation trace and two coupling faults |
-
-## Layout
-
-![Drawn layout of sram_array](doc/sram_array_layout.png)
-
-The picture is drawn from the layout by `make layout_png`
-(`scripts/layout_png.py`). `signoff run signoff/sram_array.toml` passes DRC
-with zero errors in both the kit's KLayout deck and Magic's rules, matches
-every cell in LVS, extracts them, and holds the array's leakage at ff_hot to
-0.0068 uA (at most 1.2 uA, the array's share of the standby budget).
-
-| Item | Figure |
-|---|---|
-| Cell pitch | 5.38 x 2.72 um, 14.63 um2 (19.41 um2 over the bounding box, with the shared well and tap edges) |
-| Array with replica column and dummy row | 92.56 x 46.24 um, 4,280 um2 (signoff's figure 4,357.7 um2) |
-| Bitline wiring (bl7, blb7) | 7.5 fF, 8.4 fF |
-| Word-line wiring | 25.5 fF; metal 2, about 41 ohm across the row |
-| Dummy word-line wiring | 19.1 fF; about 44 ohm to the pulling cell |
-| Replica bitline wiring | 8.4 fF, 0.08 fF of it to `bl15` |
-| `bl15` wiring, beside the shield | 8.6 fF |
-
-The capacitances are wiring only, from signoff's extraction; gates and
-junctions come from the device models. Both halves of the cell are one
-drawing moved sideways, never mirrored, so that the pairs match in
-orientation. The array mirrors rows and columns so that bitline contacts,
-substrate taps and supply diffusions are shared. Word lines run across each
-row in metal 2 and bitlines down each column in metal 1. The replica column
-sits at the far end of every row, with its own gates (the top one on `dwl`,
-the rest on ground). A grounded metal 1 track runs down the boundary between
-column 15 and the replica column, tied to the ground rail of every row, so
-that the replica bitline's fall before `sae` does not reach `bl15` (0.077 fF
-of coupling left, against 1.58 fF without it). The dummy row at the top
-carries `dwl` across all 16 columns over 32 access gates whose bitline
-contacts are left out.
+The model's timing and figures at each corner, and the address aliases that
+the checkerboard misses, are described in [Timed model](doc/model.md). The
+self-test wrapper with its pins, its fault bench, its OpenROAD flow and the
+planted faults of the sign-off are described in [Self-test](doc/self_test.md).
 
 ## Using it
 
@@ -463,7 +149,7 @@ SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 | `make active_blocks` | Runs the active stimulus at tt on a copy of the top netlist with a supply for each block, prints each block's current, and runs it again at `reltol=1e-4`. About 10 minutes. |
 | `make random_words` | Writes seeded random data into all 64 words and reads them back, at the corners of `RANDOM_CORNERS` (all five unless you give a list), at most `RANDOM_JOBS` at once, then prints the table of `make random_words_summary`. About 40 minutes a corner on one core. |
 | `make random_words_summary` | Prints one table over every corner folder in `build/random_words/`. |
-| `make crossings` | Runs `butterfly` and `sense_offset` at the seven crossings of the ranges, `standby` at the two fast ones, and `readwrite` at the slowest and fastest. About 30 minutes on 8 cores; `doc/crossings.md` records a run. |
+| `make crossings` | Runs `butterfly` and `sense_offset` at the seven crossings of the ranges, `standby` at the two fast ones, and `readwrite` at the slowest and fastest. About 30 minutes on 8 cores; [Crossings of the ranges](doc/crossings.md) records a run. |
 | `make layout_png` | Draws `doc/sram_array_layout.png` with the klayout module of `$PYTHON_EXE`. |
 | `make model_params` | Runs the `model` bench at the five corners, two at a time, and copies each corner's parameter file into `model/params/`. About 30 minutes. |
 | `make model_aliases` | Runs the checkerboard on the model with each address bit tied to 0 and to 1, and lists the aliases that it catches and misses. |
@@ -542,6 +228,31 @@ never float in standby.
 The array holds data 1 as `q` high. Bit b lives in columns 4b to 4b+3, and the
 column position is `addr[1:0]`.
 
+## Layout
+
+![Drawn layout of sram_array](doc/sram_array_layout.png)
+
+The picture is drawn from the layout by `make layout_png`
+(`scripts/layout_png.py`). `signoff run signoff/sram_array.toml` passes DRC
+with zero errors in both the kit's KLayout deck and Magic's rules, matches
+every cell in LVS, extracts them, and holds the array's leakage at ff_hot to
+0.0068 uA (at most 1.2 uA, the array's share of the standby budget).
+
+| Item | Figure |
+|---|---|
+| Cell pitch | 5.38 x 2.72 um, 14.63 um2 (19.41 um2 over the bounding box, with the shared well and tap edges) |
+| Array with replica column and dummy row | 92.56 x 46.24 um, 4,280 um2 (signoff's figure 4,357.7 um2) |
+| Bitline wiring (bl7, blb7) | 7.5 fF, 8.4 fF |
+| Word-line wiring | 25.5 fF; metal 2, about 41 ohm across the row |
+| Dummy word-line wiring | 19.1 fF; about 44 ohm to the pulling cell |
+| Replica bitline wiring | 8.4 fF, 0.08 fF of it to `bl15` |
+| `bl15` wiring, beside the shield | 8.6 fF |
+
+The capacitances are wiring only, from signoff's extraction; gates and
+junctions come from the device models. How the cells and the array are drawn,
+with the shield beside the replica column, is described in
+[Array layout](doc/layout.md).
+
 ## Sources
 
 | Folder | Contents |
@@ -557,23 +268,14 @@ column position is `addr[1:0]`.
 | `tb/` | The Icarus testbenches of `bist_bench` and `bist_reset`, and the bench's faulty memory. |
 | `flow/` | Settings, constraints and the port-path report of the OpenROAD flow. |
 | `tests/` | tcltest files, their inputs in `tests/cases/`, and the planted fault patches in `tests/faults/`. |
-| `doc/` | The datasheet with its pictures, the design review, the log of design failures, the crossings and the record of the d_cosim runs. |
+| `doc/` | The datasheet with its pictures, the design review, the log of design failures, the crossings, the record of the d_cosim runs, the array layout, and the records of the random words, the Monte Carlo runs, the active current by block, the timed model, the self-test and the run time. |
 
 ## Run time
 
-Every whole-macro run simulates about 2,600 transistors, 1,728 of them in the
-extracted array. A write cycle takes about 240 time points and a read about
-295, some 1,400 Newton iterations a cycle, with the tightened truncation test
-that the sense point needs. In the clean-clone CI run named under Results,
-`.ci/run` printed the core-seconds of every bench beside its table, 37,540 in
-all, half of them in `droop` and `readwrite`. `signoff run
-signoff/sram64x4.toml` took 5,451 s and the whole CI 5,526 s on 8 cores, past
-the 30 minutes that CI aims at, and two cores would need over five hours for
-the bench runs alone. With every core busy a `readwrite` or `droop` run
-took up to 2,384 s here, and a `droop` run passed its 40 minutes on the
-machine where CI lands, so those benches and the two disturb benches have 60
-minutes each. Design failures, "CI over its 30 minutes", gives the table of
-that run, the cost of a cycle, the order in which `signoff` starts the
-benches, and the attempts at a cheaper cycle. Each attempt saved a few percent
-or moved the latch split, the access or single reads past the stated
-tolerance, so the run time stays open in `signoff/pending`.
+Every whole-macro bench simulates the extracted array and its periphery with
+the tightened truncation test that the sense point needs, and the full
+sign-off takes longer than CI aims at. Its run time therefore stays open in
+`signoff/pending`. The time of each `make` target is given in its row under
+Using it. The bench times of the clean-clone CI run are recorded in
+[Run time](doc/run_time.md), and the attempts at a cheaper cycle in Design
+failures, "CI over its 30 minutes".

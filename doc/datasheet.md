@@ -172,7 +172,8 @@ within 0.7 mV of the checkerboard's at four corners and 5.8 mV above it at
 fs_cold. The model bench's read of word 59 after word 63, with the kit's
 mismatch on every device of the macro (`make sense_read_mc`, 40 fixed seeds
 at ss_cold), read all 80 words right with a least latch split of 210.2 mV.
-The README names the commits of both runs.
+Random words, "Results", and Monte Carlo runs, "Worst read under mismatch",
+name the commits of both runs.
 
 A 40-sample estimate of sigma is itself uncertain, so the margins were also
 run over 300 fixed-seed samples at the two corners that bound them. The lower
