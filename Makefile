@@ -3,7 +3,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-STIMULUS := benches/checkerboard.spice benches/alternate.spice benches/disturb.spice benches/disturb_ic.spice
+STIMULUS := benches/checkerboard.spice benches/checkerboard_launch.spice benches/alternate.spice benches/disturb.spice benches/disturb_ic.spice
 RANDOM_STIMULUS := benches/random_words.spice benches/random_words_falling.spice benches/random_words.txt
 GENERATED := spice/sram_array.spice spice/sram_array_ic.spice $(STIMULUS) $(RANDOM_STIMULUS) benches/worst_read.spice
 RTL := rtl/march_c.sv rtl/sram64x4_bist.sv

@@ -22,9 +22,14 @@ Vss vss 0 0
 .control
 set num_threads=1
 option klu
-* Tighten the truncation-error test. At the default the sense point came
-* 50 to 64 ps late at ss_cold, and two of the first six reads came out wrong.
-* With trtol=1 it lies within 10 ps of a run at reltol=1e-5 with a 50 ps step.
+* Skip the evaluation of devices whose terminals have not moved. The rows of
+* this bench count words, and a run without bypass read the same words at
+* every corner (Design failures, "Faster settings of the words-only
+* benches").
+option bypass=1
+* Tighten the truncation-error test. At the default, with bypass and inputs
+* at the falling edge, this deck read one word wrong at ss_cold and moved the
+* latch split by up to 430 mV, so its words-only rows still need trtol=1.
 option trtol=1
 save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xsram.sae) v(xsram.pch_b)
 + v(xsram.xcolumns.sbl0) v(xsram.xcolumns.sbl1) v(xsram.xcolumns.sbl2) v(xsram.xcolumns.sbl3)

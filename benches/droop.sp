@@ -1,7 +1,7 @@
 * sram64x4 checkerboard under supply droop at every word-line rise
 
 .include ../spice/sram64x4.spice
-.include checkerboard.spice
+.include checkerboard_launch.spice
 
 * supply with a droop of 180 mV and 1 ns edges at every rising clock edge, through 10 ohms
 Vsupply supply 0 PULSE({vdd} {vdd-0.18} 19.5n 1n 1n 3.25n 20n)
@@ -31,6 +31,11 @@ Vinput_high input_high supply 0
 .control
 set num_threads=1
 option klu
+* Skip the evaluation of devices whose terminals have not moved. The rows of
+* this bench count words, and a run without bypass read the same words at
+* every corner (Design failures, "Faster settings of the words-only
+* benches").
+option bypass=1
 * The polynomial input sources of this deck keep ngspice's steps short
 * enough at the default tolerances: the checkerboard driven by them put the
 * sense point within 10 ps of a run at reltol=1e-5 with a 50 ps step at

@@ -44,6 +44,10 @@ proc write_stimulus {path title source_note timing operations notes} {
         set source window_source
         puts $channel [format "* Inputs hold each level only from %.1f ns before to %.1f ns after its edge\n* and carry the complement of the next level in between." \
             $stimulus::setup_ns $stimulus::hold_ns]
+    } elseif {$timing eq "launch"} {
+        set source launch_source
+        puts $channel [format "* Inputs change once a cycle, %.1f ns after the rising edge before their cycle." \
+            $stimulus::hold_ns]
     } elseif {$timing eq "mid"} {
         set source pwl_source
         puts $channel "* Inputs change at the falling edge before their cycle."
@@ -84,6 +88,12 @@ if {[catch {pattern::read_words $pattern_path} words]} {
 write_stimulus [file join $output_folder checkerboard.spice] "sram64x4 checkerboard stimulus" \
     "benches/pattern.txt" window [pattern::checkerboard $words] {}
 
+set launch_notes "The droop bench counts words only. Its inputs change as the CPU logic on\
+    the drooping rail launches them, so it tests hold under droop and leaves\
+    setup to the readwrite bench."
+write_stimulus [file join $output_folder checkerboard_launch.spice] "sram64x4 checkerboard stimulus, inputs launched at the edge" \
+    "benches/pattern.txt" launch [pattern::checkerboard $words] $launch_notes
+
 set active_notes "Writes of $pattern::active_data to address $pattern::active_address alternate with reads of address\
     [expr {63 ^ $pattern::active_address}], and din carries [expr {15 ^ $pattern::active_data}] in reads, so wen and every address and data pin\
     change at every cycle boundary, and no read goes to the word just written.\
@@ -97,7 +107,9 @@ write_stimulus [file join $output_folder alternate.spice] "sram64x4 alternating 
 set disturb_notes "Row $pattern::disturb_row starts from the background of disturb_ic.spice. Each\
     word of the row is written with the complement of its background, and after\
     each write the other three words of the row are read twice in turn. The last\
-    word written is read twice at the end."
+    word written is read twice at the end. The disturb benches count words only,\
+    so their inputs change once a cycle, as logic clocked on the edge before\
+    launches them."
 write_stimulus [file join $output_folder disturb.spice] "sram64x4 disturb stimulus" \
-    "the disturb pattern of tcl/pattern.tcl" window [pattern::disturb] $disturb_notes
+    "the disturb pattern of tcl/pattern.tcl" launch [pattern::disturb] $disturb_notes
 write_background [file join $output_folder disturb_ic.spice]

@@ -54,6 +54,27 @@ proc stimulus::window_source {pin levels final} {
     return [stimulus::format_source $pin $points]
 }
 
+# format one PWL source whose level is launched by the edge before its cycle
+# Each level starts to change when the input window of the previous edge
+# closes, as logic clocked on that edge would launch it, and holds through
+# its own edge, so every cycle tests hold and none tests setup.
+proc stimulus::launch_source {pin levels final} {
+    set current [lindex $levels 0]
+    set points [list "0 [stimulus::level_text $current]"]
+    set cycles [llength $levels]
+    for {set cycle 1} {$cycle <= $cycles} {incr cycle} {
+        set level [expr {$cycle < $cycles ? [lindex $levels $cycle] : $final}]
+        if {$level == $current} {
+            continue
+        }
+        set change [expr {[pattern::edge_ns [expr {$cycle - 1}]] + $stimulus::hold_ns}]
+        lappend points [format "%.3fn %s" $change [stimulus::level_text $current]]
+        lappend points [format "%.3fn %s" [expr {$change + $pattern::edge_ns}] [stimulus::level_text $level]]
+        set current $level
+    }
+    return [stimulus::format_source $pin $points]
+}
+
 proc stimulus::level_text {level} {
     return [expr {$level ? "1" : "0"}]
 }
@@ -85,9 +106,10 @@ proc stimulus::clock_source {cycles} {
 
 # level sources of the clock and every pin for a list of operations
 # Operations are {cycle kind address data}, every cycle enabled. SOURCE is
-# window_source or pwl_source, and the result holds one source a line.
+# window_source, launch_source or pwl_source, and the result holds one
+# source a line.
 proc stimulus::operation_sources {operations source} {
-    if {$source ni {window_source pwl_source}} {
+    if {$source ni {window_source launch_source pwl_source}} {
         error "stimulus: unknown source shape '$source'"
     }
     set cen {}

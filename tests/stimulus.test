@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl pattern.tcl]
+source [file join $root tcl stimulus.tcl]
 set script [file join $root scripts stimulus.tcl]
 set pattern_file [file join $root benches pattern.txt]
 
@@ -221,6 +222,87 @@ test disturb-window {the disturb stimulus holds every level inside its window} -
     set wrong
 } -result 0
 
+# count the level changes of a source and those not launched by an edge
+# A launched change ramps from the close of the input window after an edge.
+proc changes {points} {
+    set count 0
+    set misplaced 0
+    set launch [expr {$pattern::first_edge_ns + $stimulus::hold_ns + $pattern::edge_ns / 2.0}]
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$t1 eq "" || $v0 == $v1} {
+            continue
+        }
+        incr count
+        set offset [expr {fmod(($t0 + $t1) / 2.0 - $launch, $pattern::period_ns)}]
+        if {abs($offset) > 1e-6 && abs($offset - $pattern::period_ns) > 1e-6} {
+            incr misplaced
+        }
+    }
+    return [list $count $misplaced]
+}
+
+test launch-levels {the droop stimulus holds the checkerboard's level through each input window} -body {
+    set sources [read_sources [file join [written] checkerboard_launch.spice]]
+    set wrong 0
+    foreach operation $operations {
+        set edge [pattern::edge_ns [lindex $operation 0]]
+        dict for {name level} [levels $operation] {
+            foreach time [list [expr {$edge - 19.2}] [expr {$edge - 0.5}] $edge [expr {$edge + 0.5}]] {
+                if {$time < 0} {
+                    continue
+                }
+                if {abs([value_at [dict get $sources $name] $time] - $level) > 1e-9} {
+                    incr wrong
+                }
+            }
+        }
+    }
+    set wrong
+} -result 0
+
+test launch-once {the droop stimulus changes an input only where its level changes, as the window closes} -body {
+    set sources [read_sources [file join [written] checkerboard_launch.spice]]
+    set expected 0
+    set last_levels [levels [lindex $operations 0]]
+    foreach operation [lrange $operations 1 end] {
+        dict for {name level} [levels $operation] {
+            if {$level != [dict get $last_levels $name]} {
+                incr expected
+            }
+        }
+        set last_levels [levels $operation]
+    }
+    # cen rises after the last cycle, which disables the macro
+    incr expected
+    set count 0
+    set misplaced 0
+    dict for {name points} $sources {
+        if {$name eq "Vclk_in"} {
+            continue
+        }
+        lassign [changes $points] changed away
+        incr count $changed
+        incr misplaced $away
+    }
+    list [expr {$count == $expected}] $misplaced [expr {$expected > 64}]
+} -result {1 0 1}
+
+test window-not-launched {the readwrite stimulus, which also changes before each edge, is told apart} -body {
+    set sources [read_sources [file join [written] checkerboard.spice]]
+    lindex [changes [dict get $sources Vcen_in]] 1
+} -match regexp -result {^[1-9][0-9]*$}
+
+test disturb-once {the disturb stimulus changes its inputs only as the window closes} -body {
+    set sources [read_sources [file join [written] disturb.spice]]
+    set misplaced 0
+    dict for {name points} $sources {
+        if {$name ne "Vclk_in"} {
+            incr misplaced [lindex [changes $points] 1]
+        }
+    }
+    set misplaced
+} -result 0
+
 test background {the disturb background sets both nodes of every cell to the pattern} -body {
     set channel [open [file join [written] disturb_ic.spice] r]
     set text [read $channel]
@@ -242,7 +324,7 @@ test background {the disturb background sets both nodes of every cell to the pat
 
 test committed {the committed stimulus files are what the script writes} -body {
     set folder [written]
-    lmap name {checkerboard.spice alternate.spice disturb.spice disturb_ic.spice} {
+    lmap name {checkerboard.spice checkerboard_launch.spice alternate.spice disturb.spice disturb_ic.spice} {
         set channel [open [file join $folder $name] r]
         set fresh [read $channel]
         close $channel
@@ -251,7 +333,7 @@ test committed {the committed stimulus files are what the script writes} -body {
         close $channel
         expr {$fresh eq $committed}
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 test usage {no arguments print the usage} -body {
     list [catch {exec tclsh $script} message] [string match "usage:*" $message]

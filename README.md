@@ -174,9 +174,11 @@ SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 | `vdd`, `vss` | supply | 1.8 V rail shared with the CPU logic. |
 
 Inputs must be stable from 0.5 ns before to 0.5 ns after the rising edge. The
-`readwrite`, `droop` and `disturb` benches drive every input with its level
-only inside that window and with the other level outside it, so their rows at
-each corner also show the window.
+`readwrite` bench drives every input with its level only inside that window
+and with the other level outside it, so its rows at each corner also show the
+window. The `droop` and disturb benches change each input once a cycle, as the
+window closes after the edge before, so they show the hold side of the window
+with the supply drooping.
 
 ## Operation
 

@@ -65,9 +65,10 @@ Data 1 is stored as `q` high. Bit b is held in columns 4b to 4b+3, and
 ## Timing
 
 Every input must be stable from 0.5 ns before to 0.5 ns after the rising
-edge of `clk`, at every corner. The `readwrite`, `droop` and `disturb`
-benches hold each input at its level only inside that window, so their
-results also show that the window is enough.
+edge of `clk`, at every corner. The `readwrite` bench holds each input at
+its level only inside that window, so its results also show that the window
+is enough. The `droop` and disturb benches change each input 0.5 ns after the
+edge before its cycle, so they show the hold side under a drooping supply.
 
 The access time runs from the rising clock edge to `dout`, over the slowest
 read of the checkerboard pattern (16 words covering every row and column
