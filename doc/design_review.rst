@@ -219,3 +219,63 @@ project at every corner.
      - March C- with solid backgrounds cannot see a read that returns the previous output, and never sets two bits of one word against each other.
      - Not yet built: data backgrounds that change between consecutive reads and between neighbouring bits come with the next work on the self-test logic.
      - ``bist_bench`` lists the miss as ``no_cell_reads_last``; ``march_data_backgrounds`` stands in ``signoff/pending``.
+
+Fifth review
+------------
+
+The plan beyond the specification (the CI budget, the drawn periphery and the
+later steps) was read against the specification, the signoff notes, the
+landed netlists, layout scripts and configurations, and the design failures.
+Nothing was simulated for it; one sum of extracted capacitance per net was
+taken from the landed array's extraction. V3 to V8 belong to parts that are
+not built yet, so each stands in ``signoff/pending`` until its part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - A CI budget in core-seconds does not follow from the runs. The same decks moved from 37,540 to 47,079 core-seconds with the machine, so a set measured at 36,000 on a quiet machine runs about 6,660 s on a busy one, and the drawn periphery adds devices and capacitance with no allowance.
+     - The slowest recorded clean-clone run (6,947 s) is the baseline. The cost of a change is counted in the Newton iterations and time points of every whole-macro run, which do not move with the machine, and ``.ci/run`` prints them. The benches whose rows count words run at a faster setting, taken only with a run of the same deck at both settings at every corner. Every later step adds at most 5% to each whole-macro run, and no step lands whose clean-clone CI exceeds 6,600 s.
+     - ``.ci/run``'s table of core-seconds, iterations and time points, with a line for each whole-macro run; tests ``iterations-sum`` to ``garbled-counts-fail``; the comparisons and the clean-clone run in Design failures, "Faster settings of the words-only benches".
+   * - V2
+     - serious
+     - Dropping the model bench's own offset samples, as work done twice, would make it read the folder of ``sense_offset``. Under the planted sense enable fault, which reruns ``model_access_agreement`` alone, no ``sense_offset`` run exists, so the row would fail for lack of data and the fault would count as caught whatever the circuit did.
+     - The model bench keeps its 40 offset samples, and their cost is counted in the CI table.
+     - The planted sense enable fault, caught by a wrong read on the transistors in the model bench's own run.
+   * - V3
+     - serious
+     - The planted circuit fault edits the row driver's schematic. Once the row driver is drawn, ``standby`` simulates its extraction, the fault reaches no bench, and the configuration fails on an uncaught fault. The sense enable fault dies the same way once the control block is drawn.
+     - Not built yet. A circuit fault goes into a block that stays schematic, or becomes a patch of the drawn leaf's layout script built by Magic.
+     - Every ``[[fault]]`` caught by ``signoff run`` on the drawn core; ``drawn_periphery`` stands in ``signoff/pending``.
+   * - V4
+     - serious
+     - Each drawn leaf extracted alone simulates no coupling between abutted parts. The replica bitline leaves the array beside column 15's precharge and mux, where every 10 um gives back about 0.36 fF, roughly 9 to 16 mV the wrong way, and neighbouring word-line driver outputs sit 0.48 um apart.
+     - Not built yet. The core is listed with its layout in the models configuration, so every bench reads its flat extraction, and the grounded shield continues down slice 3 as far as the replica bitline runs.
+     - ``readwrite`` and ``random_words`` on the core's extraction, with the least split on column 15 printed; ``drawn_periphery`` in ``signoff/pending``.
+   * - V5
+     - minor
+     - A mirror of the sense amplifier about the slice's centre maps ``bl`` to ``bl``, not ``latch`` to ``latchb``, and ``sbl`` collects over 20.25 um against 15.05 um for ``sblb``, so an offset row on the amplifier alone reads near zero whatever the slice does.
+     - Not built yet. The systematic offset is measured on the extracted slice with its real column, and ``sense_offset`` runs on the extracted slice.
+     - A systematic offset run of the extracted slice at every corner, with no mismatch; ``drawn_periphery`` in ``signoff/pending``.
+   * - V6
+     - minor
+     - With capacitance-only extraction a word line is one net, so a far-end row on the row driver cannot fail.
+     - Not built yet. The row driver's row is the word-line rise into the array's extracted word line.
+     - The row driver's configuration; ``drawn_periphery`` in ``signoff/pending``.
+   * - V7
+     - minor
+     - ``benches/sense_column.spice`` keeps 2 fF of bitline wire and 12 fF on ``sae`` as in the macro's wire loads, which the drawn slice removes, so the offset bench's timing drifts from the macro's and the sigma that feeds the sense-margin goal comes from another column.
+     - Not built yet. The offset bench loses the same loads in the same change, and its timing match is recorded again.
+     - The recorded match of the offset bench's word line to tail's level against the macro; ``drawn_periphery`` in ``signoff/pending``.
+   * - V8
+     - minor
+     - A Liberty view cannot be judged in ``signoff/sram64x4.toml``, whose limits set ``models.no_liberty``, and figures from the model, which agrees only within 15%, are too loose for an arcs check that holds delays within 5% or 2 ps.
+     - Not built yet. The Liberty view is characterised from transistor runs of the extracted macro in a configuration of its own, budgeted like any other run.
+     - That configuration; ``macro_views`` stands in ``signoff/pending``.
