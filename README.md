@@ -41,8 +41,9 @@ every cell through four pins.
 ## Results
 
 The figures below come from one run, `signoff run signoff/sram64x4.toml`
-inside `.ci/run`, in a fresh clone of the commit "Record make crossings on the
-shielded array with its later sense enable". The bit cell
+inside `.ci/run`, in a fresh clone of the commit "Enter the fifth review's
+cases V1 to V8, and list the drawn periphery and the macro's views as not
+built". The bit cell
 and the array (with its replica column and dummy row) are the extracted
 layout, capacitance only; the periphery is its schematic with the estimated
 wire loads of `spice/sram_wireloads.spice`, `spice/sram_decoder.spice` and
@@ -67,12 +68,12 @@ inputs' split at `sae`'s 50% point is printed beside it as `sae_split_mv`.
 | `unselected_wordline` (mV) | readwrite | at most 100 | 38.8 | 23.6 | 51.6 | 33.4 | 28.5 | met |
 | `precharge_after_wordline` (ns) | readwrite | at least 0.1 | 0.275 | 0.449 | 0.195 | 0.386 | 0.331 | met |
 | `droop_16_words` (words) | droop | at least 16 | 16 | 16 | 16 | 16 | 16 | met on the extracted array |
-| access under droop (ns) | droop | none | 2.389 | 4.283 | 1.672 | 3.218 | 3.298 | printed, no row |
-| split under droop (mV) | droop | none | 279.7 | 199.5 | 306.3 | 232.7 | 253.7 | printed, no row |
+| access under droop (ns) | droop | none | 2.387 | 4.283 | 1.672 | 3.223 | 3.301 | printed, no row, faster setting |
+| split under droop (mV) | droop | none | 279.5 | 200.3 | 306.9 | 233.8 | 254.2 | printed, no row, faster setting |
 | `disturb_words` (words) | disturb | at least 4 | 4 | 4 | 4 | 4 | 4 | met, 26 of 26 reads |
-| split in `disturb` (mV) | disturb | none | 314.4 | 253.2 | 330.2 | 268.7 | 307.2 | printed, no row |
+| split in `disturb` (mV) | disturb | none | 316.4 | 253.9 | 329.4 | 268.0 | 306.8 | printed, no row, faster setting |
 | `disturb_droop_words` (words) | disturb_droop | at least 4 | 4 | 4 | 4 | 4 | 4 | met, 26 of 26 reads |
-| split in `disturb_droop` (mV) | disturb_droop | none | 281.7 | 199.2 | 303.8 | 233.7 | 253.5 | printed, no row |
+| split in `disturb_droop` (mV) | disturb_droop | none | 278.5 | 198.7 | 303.6 | 233.7 | 252.4 | printed, no row, faster setting |
 | `read_snm_mean_*` (mV) | butterfly | none, feeds the goal | 374.5 | 396.6 | 346.8 | 316.6 | 426.6 | measured on the extracted cell |
 | `read_snm_sigma_*` (mV) | butterfly | none, feeds the goal | 5.41 | 5.62 | 5.38 | 5.48 | 5.49 | measured on the extracted cell |
 | `write_margin_mean_*` (mV) | butterfly | none, feeds the goal | 703.7 | 712.4 | 695.7 | 697.4 | 706.9 | measured on the extracted cell |
@@ -83,6 +84,13 @@ inputs' split at `sae`'s 50% point is printed beside it as `sae_split_mv`.
 | `standby_dout_hold` (mV) | standby | at most 50 | | | 0.0000025 | | | met, over all four outputs |
 | `active_current` (uA) | active | at most 150 | 117.61 | | | | | met, with every address and data pin moving each cycle |
 
+`droop`, `disturb` and `disturb_droop` count words only, so they run at a
+faster setting than `readwrite`: device bypass, and inputs that change once a
+cycle as the input window of the edge before closes. Runs of the same decks at
+both settings read the same words at every corner, and moved the printed
+splits by at most 3.2 mV and the access by at most 5 ps (Design failures,
+"Faster settings of the words-only benches").
+
 The precharge margin takes `pch_b` as falling at 80% of the supply. At 90%
 the drooping rail of the droop benches crossed that level by itself, and
 their ff_hot runs printed -9.6 ns.
@@ -90,9 +98,9 @@ their ff_hot runs printed -9.6 ns.
 The goals, mean minus 6.4 sigma at the worst corner, from the same run: read
 SNM 281.5 mV (at least 90), write margin 648.6 mV (at least 150), and sense
 margin 192.7 mV (at least 30, the split at ss_cold less 6.4 times its
-offset sigma). All three are met. Against the least split of any bench, 199.2
+offset sigma). All three are met. Against the least split of any bench, 198.7
 mV in `disturb_droop` at ss_cold with the supply drooping at every word-line
-rise, the sense margin would be 139.2 mV.
+rise, the sense margin would be 138.6 mV.
 
 That run ended SIGNOFF PASS for `signoff/sram64x4.toml`: its 18 binding
 rows (12 locked, 6 from the design review) met at every corner they name,
@@ -274,10 +282,12 @@ with the shield beside the replica column, is described in
 
 ## Run time
 
-Every whole-macro bench simulates the extracted array and its periphery with
-the tightened truncation test that the sense point needs, and the full
-sign-off takes longer than CI aims at. Its run time therefore stays open in
-`signoff/pending`. The time of each `make` target is given in its row under
-Using it. The bench times of the clean-clone CI run are recorded in
-[Run time](doc/run_time.md), and the attempts at a cheaper cycle in Design
-failures, "CI over its 30 minutes".
+The clean-clone CI run named under Results took 4,373 s on 8 cores, within the
+plan's budget of 5,400 s but past the 30 minutes that CI aims at, so its run
+time stays open in `signoff/pending`. `.ci/run` prints the core-seconds,
+Newton iterations and time points of every bench, and the counts of each
+whole-macro run, which do not move with the machine's load. The time of each
+`make` target is given in its row under Using it. [Run time](doc/run_time.md)
+records the run's table and the counts that the next step is held to, and
+Design failures, "CI over its 30 minutes" and "Faster settings of the
+words-only benches", records the attempts at a cheaper cycle.

@@ -68,7 +68,8 @@ Every input must be stable from 0.5 ns before to 0.5 ns after the rising
 edge of `clk`, at every corner. The `readwrite` bench holds each input at
 its level only inside that window, so its results also show that the window
 is enough. The `droop` and disturb benches change each input 0.5 ns after the
-edge before its cycle, so they show the hold side under a drooping supply.
+edge before its cycle, so they show the hold side, in `droop` and
+`disturb_droop` under a drooping supply.
 
 The access time runs from the rising clock edge to `dout`, over the slowest
 read of the checkerboard pattern (16 words covering every row and column
@@ -91,8 +92,9 @@ The model must agree with the transistors within 15% at every corner.
 
 The specification allows at most 4 ns at the worst corner as a stretch goal,
 and the hard limit is half the period. With a 180 mV supply droop at every
-word-line rise (the `droop` bench) the access grows to 4.283 ns at ss_cold and
-every word still reads back right, with a least latch split of 199.5 mV.
+word-line rise (the `droop` bench, run with device bypass) the access grows to
+4.283 ns at ss_cold and every word still reads back right, with a least latch
+split of 200.3 mV.
 
 ![One read at ss_cold](read_cycle_ss_cold.png)
 
@@ -313,7 +315,7 @@ the timing table. Every other figure comes from transistors or from the flow.
 
 | Figures | Run | Netlist |
 |---|---|---|
-| Function, access time, latch split, currents, 40-sample margins and offset, the model's error, the self-test rows | `signoff run signoff/sram64x4.toml` inside `.ci/run`, in a fresh clone of the commit "Record make crossings on the shielded array with its later sense enable", which ended SIGNOFF PASS | extracted bit cell and array (capacitance only), schematic periphery with estimated wire loads |
+| Function, access time, latch split, currents, 40-sample margins and offset, the model's error, the self-test rows | `signoff run signoff/sram64x4.toml` inside `.ci/run`, in a fresh clone of the commit "Enter the fifth review's cases V1 to V8, and list the drawn periphery and the macro's views as not built", which ended SIGNOFF PASS | extracted bit cell and array (capacitance only), schematic periphery with estimated wire loads |
 | Current by block | `make active_blocks` at tt, at the commit "Record make crossings on the shielded array with its later sense enable" | extracted array, schematic periphery |
 | 300-sample margins and their bounds | `make margins_300` at the commit "Merge the benches of the offset on the real column, the disturb runs, the drooping inputs and the fair active stimulus" | extracted bit cell |
 | Cell and array areas | `make layout` and `signoff run signoff/sram_array.toml` | drawn layout |

@@ -570,6 +570,164 @@ the 60-minute time-outs stay.
 
 The run time stays open.
 
+### Faster settings of the words-only benches
+
+The rows of `droop`, `disturb` and `disturb_droop` count words and nothing
+else, so these benches may run at a faster setting than `readwrite`, whose
+split feeds the sense-margin goal and whose access feeds the stretch row. A
+setting is taken only after a run of the same deck at both settings at every
+corner reads the same words, and every figure that the bench prints is
+compared. Every whole-macro deck now prints its Newton iterations and its
+accepted and rejected time points (`rusage`), and CI's table shows them
+beside the core-seconds, because they do not move with the machine's load as
+the seconds do. The analysis seconds below moved by up to 20% between runs of
+the same deck with eight to eleven runs on the machine, so compare by the
+counts.
+
+Every run below is `signoff sim signoff/sram64x4.toml BENCH --corner C -j 1`
+on this machine, with the array extracted and the periphery on its
+schematics, eight or more runs at once. The reference runs are the decks of
+the commit "Print the Newton iterations and time points of every whole-macro
+run, and show them beside the core-seconds in CI's table", which differ from
+the landed decks only in the `rusage` line. They gave every figure of the
+README's earlier table again to the last digit. Each attempt was compared
+with the reference read by read, with the measures of `readwrite::analyze`:
+the word read, the latch split of every bit at the tail's level and that
+instant, the access of every bit that moves, the precharge margin and the
+highest unselected word line of every cycle.
+
+Reference runs (iterations count the operating point too):
+
+| Bench | Corner | Analysis (s) | Iterations | Accepted | Rejected | Words | Reads | `split_mv` | `access_ns` |
+|---|---|---|---|---|---|---|---|---|---|
+| `droop` | tt | 1,243 | 86,476 | 16,906 | 5,456 | 16 | 32 | 279.7 | 2.389 |
+| `droop` | ss_cold | 1,307 | 91,207 | 17,209 | 6,029 | 16 | 32 | 199.5 | 4.283 |
+| `droop` | ff_hot | 1,173 | 81,647 | 16,265 | 5,136 | 16 | 32 | 306.3 | 1.672 |
+| `droop` | sf_hot | 1,184 | 82,206 | 16,047 | 5,247 | 16 | 32 | 232.7 | 3.218 |
+| `droop` | fs_cold | 1,272 | 86,768 | 16,846 | 5,305 | 16 | 32 | 253.7 | 3.298 |
+| `disturb` | tt | 705 | 42,439 | 8,234 | 2,843 | 4 | 26 | 314.4 | 1.903 |
+| `disturb` | ss_cold | 711 | 45,047 | 8,469 | 3,169 | 4 | 26 | 253.2 | 2.858 |
+| `disturb` | ff_hot | 635 | 39,905 | 7,934 | 2,632 | 4 | 26 | 330.2 | 1.442 |
+| `disturb` | sf_hot | 658 | 40,217 | 7,718 | 2,719 | 4 | 26 | 268.7 | 2.428 |
+| `disturb` | fs_cold | 680 | 42,798 | 8,186 | 2,908 | 4 | 26 | 307.2 | 2.321 |
+| `disturb_droop` | tt | 636 | 43,082 | 8,353 | 2,793 | 4 | 26 | 281.7 | 2.388 |
+| `disturb_droop` | ss_cold | 626 | 45,244 | 8,497 | 3,095 | 4 | 26 | 199.2 | 4.279 |
+| `disturb_droop` | ff_hot | 619 | 40,816 | 8,066 | 2,533 | 4 | 26 | 303.8 | 1.668 |
+| `disturb_droop` | sf_hot | 628 | 40,858 | 7,899 | 2,660 | 4 | 26 | 233.7 | 3.218 |
+| `disturb_droop` | fs_cold | 627 | 43,343 | 8,329 | 2,764 | 4 | 26 | 253.5 | 3.297 |
+
+First attempt: device bypass (`option bypass=1`) in all three decks, inputs
+that change once a cycle at the falling edge before their cycle (the timing
+of `random_words_falling` and `active`), and the default truncation test in
+`disturb` (`trtol=1` removed; the other two already run at the default).
+
+| Bench | Corner | Iterations | Accepted | Rejected | Words | Reads | `split_mv` | `access_ns` |
+|---|---|---|---|---|---|---|---|---|
+| `droop` | tt | 81,469 | 15,845 | 5,259 | 16 | 32 | 279.1 | 2.388 |
+| `droop` | ss_cold | 86,310 | 16,254 | 5,794 | 16 | 32 | 201.2 | 4.285 |
+| `droop` | ff_hot | 77,869 | 15,511 | 5,027 | 16 | 32 | 305.9 | 1.671 |
+| `droop` | sf_hot | 79,222 | 15,222 | 5,336 | 16 | 32 | 233.0 | 3.220 |
+| `droop` | fs_cold | 84,143 | 16,089 | 5,528 | 16 | 32 | 253.0 | 3.299 |
+| `disturb` | tt | 19,527 | 3,395 | 668 | 4 | 26 | 180.0 | 2.008 |
+| `disturb` | ss_cold | 20,358 | 3,263 | 732 | 3 | 25 | 124.5 | 3.077 |
+| `disturb` | ff_hot | 18,456 | 3,401 | 693 | 4 | 26 | 204.9 | 1.521 |
+| `disturb` | sf_hot | 18,095 | 3,154 | 694 | 4 | 26 | 108.3 | 2.603 |
+| `disturb` | fs_cold | 19,978 | 3,296 | 795 | 4 | 26 | 159.0 | 2.469 |
+| `disturb_droop` | ss_cold | 43,416 | 8,091 | 3,065 | 4 | 26 | 199.0 | 4.279 |
+| `disturb_droop` | ff_hot | 39,191 | 7,747 | 2,534 | 4 | 26 | 304.5 | 1.669 |
+| `disturb_droop` | sf_hot | 39,113 | 7,520 | 2,650 | 4 | 26 | 233.1 | 3.220 |
+| `disturb_droop` | fs_cold | 42,175 | 7,973 | 2,863 | 4 | 26 | 253.1 | 3.293 |
+
+The `disturb_droop` run at tt was ended by the kernel for lack of memory,
+with fourteen whole-macro runs on the machine, and was not repeated at this
+setting. `droop` and `disturb_droop` read every word and read right, moved
+no read's latch split by more than 10.1 mV and no sense point by more than
+25.9 ps. `disturb` at the default truncation test took half the iterations,
+but its last read at ss_cold (word 39, cycle 29) returned 0 for f. At 602 ns
+its word line stood at 0.12 V where the reference run had 1.22 V, `sae` rose
+before the split had built, and all four latches resolved the wrong way.
+At the other corners its least split moved by 125 to 160 mV and its access by
+up to 0.18 ns. The inputs at the falling edge also leave the droop benches
+without the hold stress that the CPU logic on the drooping rail gives, since
+that logic launches the next inputs on the same edge that droops the rail.
+Not taken.
+
+Second attempt: a higher iteration limit for a time point (`option itl4=40`)
+on the first five cycles of `droop` at tt, first attempt's deck. The counts
+came out the same to the last digit (5,942 iterations, 1,172 accepted and 339
+rejected points), so every rejected point was rejected by the truncation
+test and none by the iteration limit. Not taken.
+
+Third attempt, taken: device bypass in all three decks, `trtol=1` kept in
+`disturb`, and inputs that change once a cycle 0.5 ns after the rising edge
+before their cycle, as the window of that edge closes
+(`benches/checkerboard_launch.spice` for `droop`, `benches/disturb.spice`
+for both disturb benches). The droop benches so keep the hold side of the
+window under droop, and `readwrite` keeps both sides at the undrooped supply.
+
+| Bench | Corner | Iterations | Accepted | Rejected | Words | Reads | `split_mv` | `access_ns` |
+|---|---|---|---|---|---|---|---|---|
+| `droop` | tt | 81,832 | 16,034 | 5,181 | 16 | 32 | 279.5 | 2.387 |
+| `droop` | ss_cold | 86,974 | 16,526 | 5,800 | 16 | 32 | 200.3 | 4.283 |
+| `droop` | ff_hot | 77,824 | 15,641 | 4,925 | 16 | 32 | 306.9 | 1.672 |
+| `droop` | sf_hot | 79,319 | 15,390 | 5,259 | 16 | 32 | 233.8 | 3.223 |
+| `droop` | fs_cold | 84,670 | 16,276 | 5,493 | 16 | 32 | 254.2 | 3.301 |
+| `disturb` | tt | 40,165 | 7,737 | 2,779 | 4 | 26 | 316.4 | 1.904 |
+| `disturb` | ss_cold | 42,673 | 7,991 | 3,101 | 4 | 26 | 253.9 | 2.857 |
+| `disturb` | ff_hot | 38,101 | 7,524 | 2,574 | 4 | 26 | 329.4 | 1.441 |
+| `disturb` | sf_hot | 38,517 | 7,351 | 2,699 | 4 | 26 | 268.0 | 2.428 |
+| `disturb` | fs_cold | 41,178 | 7,835 | 2,898 | 4 | 26 | 306.8 | 2.322 |
+| `disturb_droop` | tt | 41,261 | 7,968 | 2,757 | 4 | 26 | 278.5 | 2.388 |
+| `disturb_droop` | ss_cold | 43,415 | 8,165 | 3,008 | 4 | 26 | 198.7 | 4.278 |
+| `disturb_droop` | ff_hot | 39,171 | 7,789 | 2,518 | 4 | 26 | 303.6 | 1.669 |
+| `disturb_droop` | sf_hot | 39,430 | 7,610 | 2,665 | 4 | 26 | 233.7 | 3.219 |
+| `disturb_droop` | fs_cold | 42,146 | 8,051 | 2,823 | 4 | 26 | 252.4 | 3.296 |
+
+Every run read the same words as the reference and read every read right.
+Read by read against the reference, at the faster setting:
+
+| Bench | Largest change of a read's latch split (mV) | Mean (mV) | Largest change of a sense point (ps) | Largest change of an access (ps) | Largest change of a precharge margin (ps) | Largest change of the highest unselected word line (mV) |
+|---|---|---|---|---|---|---|
+| `droop` | 8.65 (tt) | 1.12 to 1.95 | 12.55 (ss_cold) | 9.6 (ss_cold) | 17.4 (ss_cold) | 0.88 |
+| `disturb` | 9.21 (fs_cold) | 1.12 to 2.69 | 8.69 (ss_cold) | 8.3 (ss_cold) | 14.6 (fs_cold) | 0.83 |
+| `disturb_droop` | 12.62 (fs_cold) | 1.18 to 2.42 | 19.92 (ss_cold) | 13.4 (ss_cold) | 13.9 (ss_cold) | 0.74 |
+
+The bench figures at the faster setting, against the reference: the least
+split (`split_mv`) moved by -3.2 to +2.0 mV, `sae_split_mv` by -2.1 to
++1.4 mV, `access_ns` by at most 5 ps (`droop` at sf_hot, 3.223 against
+3.218 ns), `precharge_margin_ns` by at most 4 ps, `wl_leak_max_mv` by at most
+0.1 mV and `tail_on_v` by at most 1 mV. These figures feed no row and no
+goal; the README's table names them with their setting.
+
+The iterations fell by 2% to 5% in `droop`, 4% to 5% in `disturb` and 3% to
+4% in `disturb_droop`. Device bypass saves work in each iteration, not
+iterations: the first five cycles of the taken `droop` deck, run side by side
+with and without it, took 127 s against 142 s at tt (6,059 and 6,055
+iterations) and 105 s against 142 s at ss_cold (6,251 and 6,370).
+
+Work that the benches repeat was looked for in the configuration and the
+model bench. The model bench runs its own four cycles, the `standby` deck and
+40 offset samples of the `sense_offset` deck at each corner, so at ff_hot the
+standby deck runs twice (once for `standby`, once inside `model`) and every
+offset sample runs twice (once for `sense_offset`, once inside `model`). Both
+are kept, because a bench never reads another bench's folder, and the planted
+sense enable fault reruns `model_access_agreement` alone, where no
+`sense_offset` or `standby` run exists (design review V2). Under that fault the
+model bench still stops after its four cycles, before its sense, standby and
+offset runs: in the clean-clone run below, the transistors read neither word
+right at four corners, and at ff_hot the latch split was -1.1 mV, below the
+30 mV that the model needs. No other bench repeats a run.
+
+`.ci/run` in a fresh clone of the commit "Enter the fifth review's cases V1
+to V8, and list the drawn periphery and the macro's views as not built", on
+this machine's 8 cores, took 4,373 s with SIGNOFF PASS on both
+configurations, on 29,518 core-seconds of bench runs (Run time, "The
+clean-clone run"). Its runs of the three benches gave the counts of the third
+attempt above to the last digit. Clean-clone runs of the previous decks took
+4,514 s to 6,947 s on other machines, so most of that difference lies in the
+machine, not in the setting. The 30 minutes that CI aims at are still not
+met, and the run time stays open.
+
 ## A reset dropped the tolerance of the per-block run
 
 `make active_blocks` ran its second pass after a `reset` in the control
