@@ -37,9 +37,11 @@ option klu
 * benches").
 option bypass=1
 * The polynomial input sources of this deck keep ngspice's steps short
-* enough at the default tolerances: the checkerboard driven by them put the
-* sense point within 10 ps of a run at reltol=1e-5 with a 50 ps step at
-* ss_cold, where plain sources put it 50 to 64 ps late.
+* enough at the default tolerances: the checkerboard driven by them, with
+* inputs changing twice a cycle, put the sense point within 10 ps of a run at
+* reltol=1e-5 with a 50 ps step at ss_cold, where plain sources put it 50 to
+* 64 ps late. With bypass and inputs changing once a cycle, no sense point
+* moved by more than 20 ps from that setting.
 save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xsram.sae) v(xsram.pch_b)
 + v(xsram.xcolumns.sbl0) v(xsram.xcolumns.sbl1) v(xsram.xcolumns.sbl2) v(xsram.xcolumns.sbl3)
 + v(xsram.xcolumns.sblb0) v(xsram.xcolumns.sblb1) v(xsram.xcolumns.sblb2) v(xsram.xcolumns.sblb3)
