@@ -58,3 +58,14 @@ ngspice thread each.
 
 The transient of 1,670 ns (about 84 cycles) takes about 15 s of CPU a cycle,
 as the other whole-macro benches do with `tran 0.5n` and `trtol=1`.
+
+Both were run again with the decks of the commit "Enter the fifth review's
+cases V1 to V8, and list the drawn periphery and the macro's views as not
+built", which print the solver's counts: the clean run inside that commit's
+clean-clone CI, and the forced run with `make march_cosim_forced` beside two
+other whole-macro runs.
+
+| Run | Prints | Iterations | Accepted points | Rejected points | Analysis time |
+|---|---|---|---|---|---|
+| clean | `passed = 1` | 97,055 | 18,837 | 6,491 | 1,895 s |
+| one cell shorted high | `passed = 0` | 97,260 | 18,866 | 6,492 | 1,826 s |

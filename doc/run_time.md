@@ -86,6 +86,20 @@ step:
 | `active` | tt | 14,210 | 2,860 | 430 |
 | `standby` | ff_hot | 5,183 | 1,370 | 70 |
 
+The whole-macro decks that only `make` targets run print the same counts.
+Each was run once with the decks of that commit, alone or beside two other
+whole-macro runs, and gave the figures that the other documents record:
+
+| Deck | Command | Corner | Iterations | Accepted | Rejected | Analysis (s) |
+|---|---|---|---|---|---|---|
+| `random_words` | `make random_words RANDOM_CORNERS=tt` as one `signoff sim` run | tt | 168,179 | 32,881 | 10,912 | 3,026 |
+| `march_cosim_forced` | `make march_cosim_forced` | tt | 97,260 | 18,866 | 6,492 | 1,826 |
+| `sense_read_mc` | `signoff sim signoff/sram64x4.toml sense_read_mc --corner ss_cold --samples 0` | ss_cold | 5,734 | 1,102 | 375 | 115 |
+
+`random_words` read 64 of 64 words with a least latch split of 317.3 mV,
+`march_cosim_forced` printed `passed = 0`, and the nominal `sense_read_mc`
+read both words right with a least latch split of 254.7 mV.
+
 ## Against the earlier runs
 
 Earlier clean-clone runs of the previous decks took 4,514 s to 6,947 s on 8
