@@ -92,7 +92,7 @@ whole-macro runs, and gave the figures that the other documents record:
 
 | Deck | Command | Corner | Iterations | Accepted | Rejected | Analysis (s) |
 |---|---|---|---|---|---|---|
-| `random_words` | `make random_words RANDOM_CORNERS=tt` as one `signoff sim` run | tt | 168,179 | 32,881 | 10,912 | 3,026 |
+| `random_words` | `signoff sim signoff/sram64x4.toml random_words --corner tt`, the run that `make random_words` makes at each corner | tt | 168,179 | 32,881 | 10,912 | 3,026 |
 | `march_cosim_forced` | `make march_cosim_forced` | tt | 97,260 | 18,866 | 6,492 | 1,826 |
 | `sense_read_mc` | `signoff sim signoff/sram64x4.toml sense_read_mc --corner ss_cold --samples 0` | ss_cold | 5,734 | 1,102 | 375 | 115 |
 
