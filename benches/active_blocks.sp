@@ -63,7 +63,7 @@ foreach tolerance 1e-3 1e-4
 end
 
 * report the CPU time
-rusage time totalcputime
+rusage time totalcputime totiter traniter accept rejected
 .endc
 
 .end

@@ -22,10 +22,7 @@ Vss vss 0 0
 .control
 set num_threads=1
 option klu
-* Skip the evaluation of devices whose terminals have not moved. The rows of
-* this bench count words, and a run without bypass read the same words at
-* every corner (Design failures, "Faster settings of the words-only
-* benches").
+* device bypass, since the rows count words only
 option bypass=1
 * Tighten the truncation-error test. At the default, with bypass and inputs
 * at the falling edge, this deck read one word wrong at ss_cold and moved the

@@ -31,10 +31,7 @@ Vinput_high input_high supply 0
 .control
 set num_threads=1
 option klu
-* Skip the evaluation of devices whose terminals have not moved. The rows of
-* this bench count words, and a run without bypass read the same words at
-* every corner (Design failures, "Faster settings of the words-only
-* benches").
+* device bypass, since the rows count words only
 option bypass=1
 * The polynomial input sources of this deck keep ngspice's steps short
 * enough at the default tolerances: the checkerboard driven by them, with
