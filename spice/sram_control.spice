@@ -37,8 +37,10 @@ xdin2 din2 clk_n clk_reg wd2 vdd vss sram_dff
 xdin3 din3 clk_n clk_reg wd3 vdd vss sram_dff
 
 * start disabled, reading, at address 0 with data 0
-* The registers power up in the state of a disabled cycle, so that no node
-* rests at its metastable point and pch_b is low from the first instant.
+* These cards start the simulation in a disabled cycle, so that no node rests
+* at its metastable point and pch_b is low from the first instant. On silicon
+* the registers power up at random and hold that state until the first rising
+* edge of clk.
 .ic v(xcen.m1)={vdd} v(xcen.m2)=0 v(xcen.m1_fb)={vdd} v(xcen.s1)=0 v(xcen.s1_fb)=0 v(cen_q)={vdd}
 .ic v(xwen.m1)={vdd} v(xwen.m2)=0 v(xwen.m1_fb)={vdd} v(xwen.s1)=0 v(xwen.s1_fb)=0 v(read)={vdd}
 .ic v(xaddr0.m1)=0 v(xaddr0.m2)={vdd} v(xaddr0.m1_fb)=0 v(xaddr0.s1)={vdd} v(xaddr0.s1_fb)={vdd} v(ra0)=0
