@@ -123,10 +123,10 @@ included.
 | `dout` drift in standby | ff_hot, 20 us at either clock level | 0.0000025 mV | at most 50 mV |
 | Active | tt, reads and writes alternating at 50 MHz, every address and data pin moving each cycle | 117.61 uA | at most 150 uA |
 
-The registers power up in random states, so the standby figures hold once a
-rising edge of `clk` has registered `cen` high. If you hold `clk` high from
-power-up and give it no edge, the macro can sit in an access and draw more
-than the 2 uA standby limit.
+The input registers power up in random states, so the standby figures hold
+once a rising edge of `clk` has registered `cen` high. If you hold `clk` high
+from power-up and give it no edge, the macro can sit in an access and draw
+more than the 2 uA standby limit.
 
 Of the active current, the control block draws 55.76 uA, precharge 27.30 uA,
 the decoder 20.56 uA, the sense amplifiers and output latches 9.36 uA, the
